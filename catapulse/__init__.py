@@ -1,0 +1,1 @@
+"""Catapulse design and measurement code."""

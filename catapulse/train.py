@@ -1,0 +1,131 @@
+"""Pulse-train figures of the whole transmitter."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+VALID = 0.100
+SPUR = 0.030
+MERGE = 2e-9
+PAIRING = 5e-9
+
+
+class TrainError(ValueError):
+    pass
+
+
+@dataclass
+class Event:
+    start: float
+    end: float
+    time: float
+    peak: float
+
+    @property
+    def valid(self):
+        return self.peak >= VALID
+
+
+def events(time, load, threshold=SPUR, merge=MERGE):
+    """Excursions of the load voltage beyond the threshold, one per burst of ringing."""
+    above = np.flatnonzero(np.abs(load) > threshold)
+    found = []
+    if len(above) == 0:
+        return found
+    breaks = np.flatnonzero(np.diff(time[above]) > merge)
+    starts = np.concatenate(([0], breaks + 1))
+    ends = np.concatenate((breaks, [len(above) - 1]))
+    for first, last in zip(starts, ends):
+        span = above[first:last + 1]
+        top = span[int(np.argmax(np.abs(load[span])))]
+        found.append(Event(time[span[0]], time[span[-1]], time[top], float(abs(load[top]))))
+    return found
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times at which the signal crosses the level in one direction."""
+    above = signal >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def pair(pulses, edges, delay=PAIRING):
+    """The rising clk edge that each event follows within the pairing delay, or None."""
+    owners = []
+    for event in pulses:
+        before = edges[(edges <= event.time) & (edges >= event.time - delay)]
+        owners.append(float(before[-1]) if len(before) else None)
+    return owners
+
+
+def clean_periods(pulses, edges):
+    """Periods from one valid pulse to the next, or 0 if the train holds anything else.
+
+    Every excursion in the run must be a valid pulse that follows its own rising clk
+    edge, and every complete clk period must hold exactly one of them.
+    """
+    owners = pair(pulses, edges)
+    for event, owner in zip(pulses, owners):
+        if not event.valid or owner is None:
+            return 0
+    if len(set(owners)) != len(owners):
+        return 0
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = [e for e in pulses if start <= e.time < end]
+        if len(inside) != 1:
+            return 0
+    valid = [e for e in pulses if e.valid]
+    return max(len(valid) - 1, 0)
+
+
+def first_pulse(pulses, enable):
+    valid = [e for e in pulses if e.valid and e.time > enable]
+    if not valid:
+        raise TrainError("no valid pulse after enable")
+    return valid[0].time - enable
+
+
+def rate(pulses):
+    valid = [e for e in pulses if e.valid]
+    if len(valid) < 2:
+        raise TrainError("fewer than two valid pulses")
+    return (len(valid) - 1) / (valid[-1].time - valid[0].time)
+
+
+def mean_power(time, volts, current, pulses):
+    """Mean supply power over the whole periods between the first and the last valid pulse."""
+    valid = [e for e in pulses if e.valid]
+    if len(valid) < 2:
+        raise TrainError("fewer than two valid pulses")
+    start, end = valid[0].time, valid[-1].time
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    power = np.interp(grid, time, volts * current)
+    return np.trapezoid(power, grid) / (end - start)
+
+
+def figures(time, load, clk, pd, supply, current, vdd):
+    """The tx figures from one run: time, load, clk, pd, supply node, supply current."""
+    half = 0.5 * vdd
+    enables = crossings(time, pd, half, rising=False)
+    if len(enables) != 1:
+        raise TrainError(f"pd falls {len(enables)} times, not once")
+    enable = float(enables[0])
+    edges = crossings(time, clk, half, rising=True)
+    pulses = events(time, load)
+
+    result = {"clean_periods": clean_periods(pulses, edges),
+              "valid_pulses": sum(e.valid for e in pulses)}
+    notes = []
+    for name, make in (("first_pulse_us", lambda: first_pulse(pulses, enable) * 1e6),
+                       ("rate_mhz", lambda: rate(pulses) * 1e-6),
+                       ("power_uw", lambda: mean_power(time, supply, current, pulses) * 1e6)):
+        try:
+            result[name] = make()
+        except TrainError as error:
+            notes.append(f"{name}: {error}")
+    return result, notes
