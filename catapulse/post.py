@@ -76,7 +76,7 @@ def pulse_figures(folder):
 def tx_figures(folder):
     table = read_table(folder / "tx_run.txt")
     result, notes = train.figures(
-        column(table, "time"), column(table, "v(load)"), column(table, "v(clk)"),
+        column(table, "time"), column(table, "v(load)"), column(table, "clk"),
         column(table, "v(pd)"), column(table, "v(src)"), -column(table, "i(vsupply)"),
         supply())
     for note in notes:

@@ -157,7 +157,7 @@ def write_table(path, names, columns):
 def test_post_tx_reads_named_columns(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     time, load, clk, pd, supply, current = run()
-    write_table(tmp_path / "tx_run.txt", ["time", "v(load)", "v(clk)", "v(pd)", "v(src)", "i(vsupply)"],
+    write_table(tmp_path / "tx_run.txt", ["time", "v(load)", "clk", "v(pd)", "v(src)", "i(vsupply)"],
                 (time, load, clk, pd, supply, -current))
     result = post.tx_figures(tmp_path)
     assert result["clean_periods"] == 7

@@ -1,0 +1,46 @@
+# Catapulse build and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+DEPS := build/.deps
+
+.PHONY: all deps tables bench test pytest signoff plots clean
+
+all: $(DEPS) tables
+	@echo "make: whole transmitter at $(CORNER), schematic"
+	signoff sim signoff/catapulse.toml tx --corner $(CORNER)
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+tables: $(DEPS)
+	$(PYTHON) -m catapulse.tables build
+
+# one bench at one corner, for example: make bench BENCH=osc CORNER=slow_cold
+bench: $(DEPS)
+	signoff sim signoff/catapulse.toml $(BENCH) --corner $(CORNER)
+
+test: pytest signoff
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "make: unmet items and parts not built yet (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+plots: tables
+	$(PYTHON) -m catapulse.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* PTAT reference loop gain
+.include ../circuits/ptat_ref.spice
+
+* Feed supply and enable
+Vsup sup 0 {vdd}
+Rsup sup vdd 1
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+* Open the loop between the diode node and the mirror gates
+* The inductor closes the loop at DC and the capacitor injects the test signal at the gates.
+Xopen vdd 0 pd vbp vbn diode ptat_core
+Lbreak diode vbp 1Meg
+Cinject test vbp 1
+Vtest test 0 dc 0 ac 1
+
+* Probe the opened core
+XMPP probe vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Vprobe probe 0 0
+
+* Probe a closed reference for the operating point
+Xref vdd 0 pd vbpref vbnref ptat_ref
+XMPR proberef vbpref vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Vproberef proberef 0 0
+
+.control
+set num_threads=1
+
+* Check that the opened core sits at the closed operating point
+op
+let match = i(vprobe) / i(vproberef)
+echo "bias_match = $&match"
+if abs(match - 1) gt 0.01
+  echo "error: opened loop is off the operating point"
+end
+
+* Read the returned signal at 1 kHz
+save v(vbp) v(diode)
+ac lin 1 1k 1k
+let returned = v(diode) / v(vbp)
+let gain = mag(returned)
+let phase = 180 / pi * ph(returned)
+echo "gain = $&gain"
+echo "phase_deg = $&phase"
+.endc
+.end

@@ -1,0 +1,44 @@
+* Pulse bench
+.include ../circuits/ptat_ref.spice
+.include ../circuits/relax_osc.spice
+.include ../circuits/edge_chain.spice
+.include ../circuits/pulse_core.spice
+.include antenna_lc.spice
+
+* supply and enable
+Vsupply src 0 {vdd}
+Rsupply src vdd 1
+Vpd pdsource 0 0
+Rpd pdsource pd 1k
+
+* transmitter blocks
+xref vdd 0 pd vbp vbn ptat_ref
+xosc vdd 0 pd vbp vbn clk relax_osc
+xchain vdd 0 clk edge edge_chain
+xcore vdd 0 pd vbp edge out pulse_core
+xtank src out load antenna_lc
+
+* start in the discharge half
+* C_t sits at 0.3 vdd, just above V_L, with the Schmitt output high, so the falling clk edge comes first.
+.ic v(xosc.ct)={0.3*vdd} v(xosc.so)={vdd} v(xosc.xs.y)=0 v(xosc.sob)=0 v(xosc.sof)={vdd} v(xosc.drv)=0 v(clk)={vdd}
+
+.control
+set num_threads=1
+save v(load) v(clk) v(out)
+
+* resolve the ringing
+* A tighter truncation limit moves FWHM by 4 ps and costs a few CPU seconds.
+option trtol=1
+
+* run through both edges
+tran 0.2n 1.1u
+
+* check the collector
+meas tran vc_max_v max v(out)
+
+* write the waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_run.txt v(load) v(clk)
+.endc
+.end

@@ -1,0 +1,42 @@
+Catapulse power-down after a pulse
+.include ../circuits/catapulse.spice
+.include antenna_lc.spice
+
+.param sleep_at=100u
+
+* supply, enable and board network
+vsupply src 0 {vdd}
+rsupply src vdd 1
+vpd pd_source 0 pulse({vdd} 0 0.2u 1n 1n {sleep_at - 0.2u} 200u)
+rpd pd_source pd 1k
+xtx vdd 0 pd out catapulse
+xboard src out load antenna_lc
+
+.control
+set num_threads=1
+save v(src) v(xtx.clk) v(xtx.xosc.ct) i(vsupply)
+
+* find the second rising clk edge after enable
+tran 2p 4u 0 2n
+let half = 0.5 * v(src)[0]
+meas tran second_edge when v(xtx.clk)=half rise=2
+
+* raise pd 50 ns after it and hold it for 2.5 us
+* The times go into variables, since the vectors stay behind in the first run's plot.
+let sleep_start = second_edge + 50n
+let stop = sleep_start + 2.5u
+let from = stop - 1u
+set sleep_time = $&sleep_start
+set stop_time = $&stop
+set from_time = $&from
+alterparam sleep_at = $sleep_time
+reset
+tran 2p $stop_time 0 2n
+meas tran idd avg i(vsupply) from=$from_time to=$stop_time
+meas tran vcap find v(xtx.xosc.ct) at=$stop_time
+let idd_na = -idd * 1e9
+let vcap_mv = vcap * 1e3
+echo "idd_na = $&idd_na"
+echo "vcap_mv = $&vcap_mv"
+.endc
+.end

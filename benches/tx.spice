@@ -1,0 +1,28 @@
+Catapulse pulse train after enable
+.include ../circuits/catapulse.spice
+.include antenna_lc.spice
+
+* supply, enable and board network
+vsupply src 0 {vdd}
+rsupply src vdd 1
+vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+rpd pd_source pd 1k
+xtx vdd 0 pd out catapulse
+xboard src out load antenna_lc
+
+.control
+set num_threads=1
+save v(load) v(xtx.clk) v(pd) v(src) v(out) i(vsupply)
+tran 2p 8.5u 0 1n
+
+* collector swing over the whole run
+meas tran vc_max max v(out)
+echo "vc_max_v = $&vc_max"
+
+* waveforms for the train figures
+let clk = v(xtx.clk)
+set wr_singlescale
+set wr_vecnames
+wrdata tx_run.txt v(load) clk v(pd) v(src) i(vsupply)
+.endc
+.end

@@ -1,0 +1,71 @@
+* RC relaxation oscillator
+
+.subckt schmitt vdd vss pd in out
+* sum C_t and the output onto x
+* R1 is 4 and R2 is 8 identical 182 kohm pieces, so R1/R2 = 0.5 is a count.
+* Splitting each resistor spreads its substrate capacitance along the line.
+XR1A in r1a vss rhigh w=0.5u l=56u b=0 $ 182 kohm unit, 727 kohm for R1
+XR1B r1a r1b vss rhigh w=0.5u l=56u b=0 $ unit
+XR1C r1b r1c vss rhigh w=0.5u l=56u b=0 $ unit
+XR1D r1c x vss rhigh w=0.5u l=56u b=0 $ unit
+XR2A out r2a vss rhigh w=0.5u l=56u b=0 $ unit, 1.45 Mohm for R2, R1 + R2 = 22 R_t
+XR2B r2a r2b vss rhigh w=0.5u l=56u b=0 $ unit
+XR2C r2b r2c vss rhigh w=0.5u l=56u b=0 $ unit
+XR2D r2c r2d vss rhigh w=0.5u l=56u b=0 $ unit
+XR2E r2d r2e vss rhigh w=0.5u l=56u b=0 $ unit
+XR2F r2e r2f vss rhigh w=0.5u l=56u b=0 $ unit
+XR2G r2f r2g vss rhigh w=0.5u l=56u b=0 $ unit
+XR2H r2g x vss rhigh w=0.5u l=56u b=0 $ unit
+
+* set the switching point
+* This inverter is never starved. Its own long devices set V_M (0.47 to 0.51 vdd
+* over the corners) and hold the crossbar current to 0.5 uA peak at tt.
+XMP1 y x vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ 2 um2 for matching; gm/ID 7 and gain 290 at vgs 0.6 V
+XMN1 y x vss vss sg13_lv_nmos w=0.15u l=8u ng=1 $ 1.2 um2 for matching; gm/ID 5 and gain 53 at vgs 0.6 V; ratio to XMP1 puts V_M at vdd/2
+
+* square up the output
+* Unstarved on purpose: a 4-unit starved stage could not source R2's 0.7 uA,
+* which raised V_L to 0.38 vdd at fast_hot.
+XMP2 out y vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ l=0.5u limits crossbar while y slews; strong enough to source R2's current
+XMN2 out y vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ half XMP2's width for a mid-rail trip
+
+* clamp in power-down
+XMN4 x pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small; only holds x against R1 and R2 leakage
+XMN5 out pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small; out is also pulled low through y
+.ends schmitt
+
+.subckt relax_osc vdd vss pd vbp vbn clk
+* vbp and vbn stay unconnected because the period must not follow the reference.
+
+* hold the ramp and empty it in power-down
+XCT ct vss cap_cmim w=49.5u l=49.5u $ 3.68 pF; with R_t sets 0.95 MHz at tt
+XMN1 ct pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties C_t from V_H in about 20 ns
+
+* set the period with R_t
+XRTA drv rta vss rppd w=0.5u l=48u b=0 $ 24.5 kohm piece, 98 kohm for R_t; rppd for its +170 ppm/K
+XRTB rta rtb vss rppd w=0.5u l=48u b=0 $ piece
+XRTC rtb rtc vss rppd w=0.5u l=48u b=0 $ piece
+XRTD rtc ct vss rppd w=0.5u l=48u b=0 $ piece
+
+* drive R_t from NOR of the Schmitt output and pd
+XMP2 nd sof vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ stack is 1.0 kohm at tt and 1.4 kohm at ss 85 C, at most 1.4 % of R_t
+XMP3 drv pd nd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ same as XMP2
+XMN2 drv sof vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 0.7 kohm, 0.7 % of R_t
+XMN3 drv pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds R_t low in power-down
+
+XS vdd vss pd ct so schmitt
+
+* sharpen the Schmitt edge
+XMP4 sob so vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ narrow and l=0.5u to limit crossbar on the 10 ns edge of so
+XMN4 sob so vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ minimum width
+XMP6 sof sob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sharp edge into the NOR, fan-out about 3
+XMN6 sof sob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half of XMP6
+
+* drive clk
+XMP5 clk sob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives edge_chain's first stage and the clk route
+XMN5 clk sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of XMP5
+
+* add wire loads
+Cw_ct ct vss 7f
+Cw_clk clk vss 11f
+.ends relax_osc

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19, which were then checked by simulation as the circuit was built. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With a PTAT current charging C_t against a window proportional to vdd, fast passives at 85 C and 1.08 V ran the rate to 1.41 MHz before mismatch.
+     - serious
+     - C_t charges through R_t from a driver that inverts the Schmitt output, and the Schmitt window is a resistor ratio of vdd, so vdd, Vt and the reference current drop out of the period.
+     - rate at both supply and temperature limits of every corner; rate_mismatch
+   * - 2
+     - An undegenerated impulse stage spread the peak current by about two orders of magnitude over the crossings (80 mV to 480 mV at the load).
+     - serious
+     - Emitter degeneration R_E with about 0.4 V of overdrive, so the peak current is about overdrive over R_E.
+     - peak and collector rows at the supply and temperature limits
+   * - 3
+     - A differentiator returned to an unbypassed replica node acted as a capacitive divider, saturated the stage and starved later pulses of a train.
+     - serious
+     - The pre-bias node is bypassed by at least 20 C_d of MIM, and R_d (C_d + C_base) is 30 to 50 ps. The pulse bench runs a real falling edge before the measured rising edge.
+     - pulse bench; function_tt, function
+   * - 4
+     - A model built on the drawn C_t misses the rate by 5 to 14 % because the node also carries gates, drains, wire load and the corner's MIM scaling.
+     - serious
+     - C_t is taken as the charge between V_L and V_H in a block run with the loop held open, at the same corner.
+     - model_rate (model not built yet)
+   * - 5
+     - A start-up time counted from the start of a 10 us supply ramp fails by construction at -40 C.
+     - serious
+     - The ramp run counts from the end of the ramp and prints 0 when the current is already within 5 %; a reference that never starts voids the run.
+     - startup
+   * - 6
+     - A starved Schmitt output left undriven in power-down drifts and draws tens of uA in the next stages.
+     - serious
+     - The Schmitt output and the first inverter's input are held low by devices gated from pd. The sleep bench raises pd at a phase the corner reaches, not from an operating point.
+     - sleep_current, sleep_cap
+   * - 7
+     - The drawn pulse_core had no configuration of kind analog with locked limits.
+     - serious
+     - signoff/pulse_core.limits.toml is locked with the core row.
+     - signoff/pulse_core.toml (drawn core not built yet)
+   * - 8
+     - Shorting C_t in power-down while the R_t driver is high draws vdd/R_t, and a high Schmitt output feeds R1 + R2.
+     - serious
+     - The R_t driver and the Schmitt output are held low in power-down.
+     - sleep_current
+   * - 9
+     - A first pulse at 3 us and 0.65 MHz leaves only two clean periods in a 7.5 us window.
+     - minor
+     - tx runs to 8.5 us.
+     - function_tt, function
+   * - 10
+     - A 350 mV peak at fast_hot rings the collector to 1.53 V, above the 1.50 V budget.
+     - minor
+     - The strongest-case peak budget is 300 mV.
+     - collector
+   * - 11
+     - An rsil reference resistor of about 45 kohm needs about 3,000 um2.
+     - minor
+     - The reference no longer sets the rate and uses rppd.
+     - none needed
+   * - 12
+     - A comparator with ladder thresholds has no input range at 0.25 vdd (NMOS pair) or 0.75 vdd (PMOS pair) at slow_cold.
+     - serious
+     - Two CMOS inverters with resistive positive feedback (R1/R2 = 0.5, rhigh) form the Schmitt trigger, rail to rail, with a + b = 1.
+     - rate at the supply and temperature limits; rate_mismatch
+   * - 13
+     - A bypass charged by the replica current alone takes microseconds to reach Vbe, and drains only through junctions in power-down.
+     - serious
+     - A source follower of about 2 uA drives the bypassed node, and a pull-down holds it at vss in power-down.
+     - first_pulse, function, sleep_current
+   * - 14
+     - rsil degeneration moves 0.68 to 1.35 of nominal between the crossings and takes the collector to 1.54 V.
+     - serious
+     - R_E is rppd. The pulse and collector rows are held at both supply and both temperature limits of every corner.
+     - fwhm, peak, inband, collector
+   * - 15
+     - pd raised at a fixed time lands in either half of the period at fast_hot, so the case of finding 6 may never run.
+     - minor
+     - The sleep bench finds the second rising clk edge and raises pd 50 ns after it.
+     - sleep_current, sleep_cap
+   * - 16
+     - The locked core row read a figure that no bench printed.
+     - minor
+     - The core bench drives pulse_core alone from a copy of edge_chain's output stage.
+     - core_peak (drawn core not built yet)
+   * - 17
+     - With R_t = 440 kohm the feedback network needs at least 8.8 Mohm of rhigh, whose substrate capacitance (about 0.4 pF over 3 mm) and the first inverter's gates add delays that take the typical rate below 0.65 MHz.
+     - serious
+     - R_t is cut to about 100 kohm with C_t of about 4.4 pF and R1 + R2 of about 2 Mohm, and each long resistor is split into series kit instances so that its substrate capacitance is spread along it.
+     - rate at every corner, on the split resistors
+   * - 18
+     - A starved first Schmitt inverter switches where its two saturated tails balance, so mirror error moves V_M by hundreds of mV and can push V_H above vdd or V_L below ground.
+     - serious
+     - The first inverter is unstarved, with long-channel devices that set V_M and its crossbar current.
+     - rate at every corner; rate_mismatch
+   * - 19
+     - A transmitter that also sends a pulse at each falling clk edge, or spurs in some periods, still counted enough clean periods.
+     - serious
+     - clean_periods pairs each pulse with its own rising clk edge and is 0 if any complete clk period holds anything but one valid pulse, or if any excursion above 30 mV stands elsewhere in the run, before the first pulse too.
+     - function_tt, function; tests/test_train.py

@@ -1,0 +1,13 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+
+## relax_osc
+
+**V_L rose to 0.38 vdd at fast_hot.** The second Schmitt inverter was starved from vbp and vbn with four unit tails, which could not source the up to 0.7 uA that R2 carries. The low threshold then sat well above 0.25 vdd and the rate ran about 12 % above what R_t and C_t explain. The second inverter is now unstarved, at l = 0.5 um.
+
+**a + b was not 1.** With nmos 0.5/4 and pmos 1/4 the first inverter switched at 0.41 vdd, so a shift of V_M no longer cancelled in the period. The first inverter is now pmos 0.5/4 with nmos 0.15/8, which switches at 0.47 to 0.51 vdd over the corners with 0.5 uA of peak crossbar current at tt.
+
+**The R_t driver drew crossbar current.** The NOR that drives R_t was fed straight from the Schmitt output, whose edges take 20 to 40 ns, and drew 1.57 uA where about 1.16 uA was expected. A small l = 0.5 um inverter followed by a sharp inverter now feeds the NOR.
+
+**Larger resistors slowed the feedback node.** With R_t = 200 kohm, C_t = 2.2 pF and R1 + R2 = 4 Mohm the first inverter's input lagged C_t by about 90 ns, because the substrate RC of rhigh grows with the square of its length. V_H overshot by 60 mV and the rate fell to 0.72 MHz. R_t stays near 100 kohm and R1 + R2 near 2.2 Mohm.
