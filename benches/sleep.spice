@@ -12,6 +12,9 @@ rpd pd_source pd 1k
 xtx vdd 0 pd out catapulse
 xboard src out load antenna_lc
 
+* start in power-down with the Schmitt output low and C_t empty
+.ic v(xtx.xosc.so)=0 v(xtx.xosc.ct)=0
+
 .control
 set num_threads=1
 save v(src) v(xtx.clk) v(xtx.xosc.ct) i(vsupply)
@@ -33,7 +36,8 @@ alterparam sleep_at = $sleep_time
 reset
 tran 2p $stop_time 0 2n
 meas tran idd avg i(vsupply) from=$from_time to=$stop_time
-meas tran vcap find v(xtx.xosc.ct) at=$stop_time
+let ct = v(xtx.xosc.ct)
+let vcap = ct[length(ct) - 1]
 let idd_na = -idd * 1e9
 let vcap_mv = vcap * 1e3
 echo "idd_na = $&idd_na"

@@ -10,6 +10,9 @@ rpd pd_source pd 1k
 xtx vdd 0 pd out catapulse
 xboard src out load antenna_lc
 
+* start in power-down with the Schmitt output low and C_t empty
+.ic v(xtx.xosc.so)=0 v(xtx.xosc.ct)=0
+
 .control
 set num_threads=1
 save v(load) v(xtx.clk) v(pd) v(src) v(out) i(vsupply)

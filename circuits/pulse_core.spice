@@ -10,10 +10,10 @@ XMP3 drive n2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24 $ taper 3; 34 ps 10-90 ri
 XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only the falling edge, which the clamp takes
 
 * differentiate onto the base
-* R_d (C_d + C_base) is about 100 ps, above the 30 to 50 ps first planned. At 52 ps the base
-* spike ends before the current has charged the tank, and the weakest corner gave 68 mV.
-XCD drive base cap_cmim w=8.2u l=8.2u $ 100 fF, about 2.6 times the 38 fF of base, clamp and wiring
-XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm; with 139 fF at the base gives the 100 ps time constant
+* R_d (C_d + C_base) is about 120 ps, above the 30 to 50 ps first planned. At 52 ps the base
+* spike ended before the current had charged the tank, and the weakest corner gave 68 mV.
+XCD drive base cap_cmim w=9.35u l=9.35u $ 130 fF, 3.4 times the 38 fF of base, clamp and wiring; 100 fF gave 96 mV at ss, 85 C, 1.08 V
+XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm; with 168 fF at the base gives the 120 ps time constant
 
 * clamp the falling spike
 * The clamp returns to the pre-bias node so that it conducts once the base goes below about 0 V.

@@ -11,3 +11,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **The R_t driver drew crossbar current.** The NOR that drives R_t was fed straight from the Schmitt output, whose edges take 20 to 40 ns, and drew 1.57 uA where about 1.16 uA was expected. A small l = 0.5 um inverter followed by a sharp inverter now feeds the NOR.
 
 **Larger resistors slowed the feedback node.** With R_t = 200 kohm, C_t = 2.2 pF and R1 + R2 = 4 Mohm the first inverter's input lagged C_t by about 90 ns, because the substrate RC of rhigh grows with the square of its length. V_H overshot by 60 mV and the rate fell to 0.72 MHz. R_t stays near 100 kohm and R1 + R2 near 2.2 Mohm.
+
+## pulse_core
+
+**The peak missed 100 mV at ss, 85 C, 1.08 V.** With C_d of 100 fF the weakest crossing gave 95.8 mV, while ff, -40 C, 1.32 V gave 238 mV. At the weak crossing the drive edge rises in 47 ps instead of 21 ps, so the base rises only 0.56 V above the pre-bias. Three changes were tried at both crossings. R_E cut to 15 ohm gave 112 mV but took the collector to 1.57 V. A driver of 90 um gave 88 mV, because the stage before it then slowed the edge. C_d raised to 130 fF gave 116 mV with the collector at 1.54 V, and went in.
+
+## Benches
+
+**The ref bench fell back to a transient operating point at slow_cold.** It held two copies of the reference, one in power-down and one at 0 V, and ngspice's gmin and source stepping failed on the pair at -40 C. The bench now runs one copy twice, with the supply ramp and the pd level set by alterparam, and both operating points converge.
+
+**The sleep bench lost its measures after the second run.** Vectors made before `reset` stay in the first run's plot, so the measurement window was empty, and a `find at` the last time point fell outside the run by rounding. The times now pass through variables, and the capacitor voltage is the run's last sample.
