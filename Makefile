@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: all deps tables bench test pytest signoff plots clean
+.PHONY: all deps tables bench crossings test pytest signoff plots clean
 
 all: $(DEPS) tables
 	@echo "make: whole transmitter at $(CORNER), schematic"
@@ -24,6 +24,16 @@ tables: $(DEPS)
 # one bench at one corner, for example: make bench BENCH=osc CORNER=slow_cold
 bench: $(DEPS)
 	signoff sim signoff/catapulse.toml $(BENCH) --corner $(CORNER)
+
+# every block's shortest bench at the crossing corners, outside CI
+CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := ref osc pulse tx sleep
+crossings: $(DEPS)
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "make: $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep '^row'; \
+	done; done
 
 test: pytest signoff
 

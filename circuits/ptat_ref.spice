@@ -56,6 +56,7 @@ XMN8 base pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ holds the Q1 base low so 
 * Add wire loads
 Cw_vbp vbp vss 41f
 Cw_vbn vbn vss 21f
+Cw_pd pd vss 41f
 .ends ptat_core
 
 .subckt ptat_ref vdd vss pd vbp vbn

@@ -12,8 +12,8 @@ XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only 
 * differentiate onto the base
 * R_d (C_d + C_base) is about 120 ps, above the 30 to 50 ps first planned. At 52 ps the base
 * spike ended before the current had charged the tank, and the weakest corner gave 68 mV.
-XCD drive base cap_cmim w=9.35u l=9.35u $ 130 fF, 3.4 times the 38 fF of base, clamp and wiring; 100 fF gave 96 mV at ss, 85 C, 1.08 V
-XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm; with 168 fF at the base gives the 120 ps time constant
+XCD drive base cap_cmim w=9.35u l=9.35u $ 130 fF, 3 times the 43 fF of base, clamp and wiring; 100 fF gave 96 mV at ss, 85 C, 1.08 V
+XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm; with 173 fF at the base gives the 120 ps time constant
 
 * clamp the falling spike
 * The clamp returns to the pre-bias node so that it conducts once the base goes below about 0 V.
@@ -21,7 +21,7 @@ XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm; with 168 fF at the base gi
 XQC vdd prebias base vss npn13G2 Nx=1 $ smallest device; adds 3 fF to the base
 
 * fire the impulse stage
-XQ1 out base emitter vss npn13G2 Nx=8 $ 8 to 15 mA peak, under ikf of 18 mA; Vbe 0.887 V and fT 395 GHz at 10 mA
+XQ1 out base emitter vss npn13G2 Nx=8 $ 10 to 25 mA peak over the crossings; past ikf of 18 mA the strongest case compresses, which holds the collector under 1.6 V
 XRE emitter vss vss rppd w=10u l=0.5u b=0 $ 20 ohm with contacts; the low end of the degeneration range for peak current
 
 * replicate the base bias
@@ -48,4 +48,6 @@ XCV vdd vss cap_cmim w=36.5u l=36.5u $ 2.0 pF; holds the local rail for the 10 m
 * add wire loads
 Cw_out out vss 11f
 Cw_prebias prebias vss 9f
+Cw_drive drive vss 7f
+Cw_base base vss 5f
 .ends pulse_core
