@@ -35,24 +35,29 @@ def gm_id():
 
 
 def pulse_shape(corner="tt"):
-    folder = RUNS / "catapulse.sim.pulse" / "spec" / "pulse" / corner
-    path = folder / "pulse.txt"
-    if not path.exists():
-        print(f"plots: {path} is missing; run 'make bench BENCH=pulse' first", file=sys.stderr)
-        return 1
-    data = np.loadtxt(path)
-    time, volt = data[:, 0], data[:, 1]
-    peak = time[int(np.argmax(np.abs(volt)))]
+    cases = (("temp_85_vdd_1.08", "85 C, 1.08 V"), ("temp_-40_vdd_1.32", "-40 C, 1.32 V"))
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot((time - peak) * 1e12, volt * 1e3)
+    for folder_name, label in cases:
+        path = RUNS / "catapulse.sim.pulse" / "spec" / "pulse" / f"{corner}_{folder_name}" / "pulse.txt"
+        if not path.exists():
+            print(f"plots: {path} is missing; run 'make bench BENCH=pulse' first", file=sys.stderr)
+            return 1
+        data = np.loadtxt(path)
+        time, volt = data[:, 0], data[:, 1]
+        peak = time[int(np.argmax(np.abs(volt)))]
+        axis.plot((time - peak) * 1e12, volt * 1e3, label=label)
+        print(f"plots: pulse at {corner}, {label} from {path}")
+
+    # label the plot
     axis.set_xlim(-300, 1000)
     axis.set_xlabel("time from peak (ps)")
     axis.set_ylabel("load voltage (mV)")
     axis.set_title(f"pulse bench, {corner}, schematic")
+    axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / "pulse.png", dpi=90)
-    print(f"plots: {DOC / 'pulse.png'} from {path}")
+    print(f"plots: {DOC / 'pulse.png'} written")
     return 0
 
 

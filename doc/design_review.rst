@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19, which were then checked by simulation as the circuit was built. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -96,14 +96,14 @@ The plan was reviewed before design work by reading and hand calculation against
      - With R_t = 440 kohm the feedback network needs at least 8.8 Mohm of rhigh, whose substrate capacitance (about 0.4 pF over 3 mm) and the first inverter's gates add delays that take the typical rate below 0.65 MHz.
      - serious
      - R_t is cut to about 100 kohm with C_t of about 4.4 pF and R1 + R2 of about 2 Mohm, and each long resistor is split into series kit instances so that its substrate capacitance is spread along it.
-     - rate at every corner, on the split resistors
+     - rate at every corner, on the split resistors. The osc bench at tt gives 0.948 MHz with R_t of 98 kohm, C_t of 3.68 pF and R1 + R2 of 2.18 Mohm in twelve segments.
    * - 18
      - A starved first Schmitt inverter switches where its two saturated tails balance, so mirror error moves V_M by hundreds of mV and can push V_H above vdd or V_L below ground.
      - serious
      - The first inverter is unstarved, with long-channel devices that set V_M and its crossbar current.
-     - rate at every corner; rate_mismatch
+     - rate at every corner; rate_mismatch, whose 30 samples at each corner stay within 0.756 to 1.217 MHz, with a V_H sigma of 4.2 mV at tt
    * - 19
      - A transmitter that also sends a pulse at each falling clk edge, or spurs in some periods, still counted enough clean periods.
      - serious
      - clean_periods pairs each pulse with its own rising clk edge and is 0 if any complete clk period holds anything but one valid pulse, or if any excursion above 30 mV stands elsewhere in the run, before the first pulse too.
-     - function_tt, function; tests/test_train.py
+     - function_tt, function; tests/test_train.py with pulses and spurs at falling edges; the planted fault tests/faults/even_edge_chain.patch, which moves the pulse to the falling clk edge and fails function_tt

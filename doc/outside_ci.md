@@ -1,4 +1,6 @@
-# Crossing runs
+# Runs outside CI
+
+## Crossing corners
 
 Before the corners are closed, every block's shortest bench is run once at the crossings that the specification's ranges allow, outside CI. `make crossings` runs the ref, osc, pulse, tx and sleep benches through `signoff sim` at the three corners of benches/crossings.toml. The osc and pulse benches are also held at both supply limits and both temperature limits there, as in sign-off. CI runs slow and cold (ss, 1.08 V, -40 C) as the slow_cold corner.
 
@@ -13,14 +15,29 @@ The run `make crossings` of 2026-12-22, on the schematic, met every row at every
 | row | limit | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
 | rate | 0.65 to 1.4 MHz | 1.148 to 1.197 | 1.100 to 1.159 | 0.788 to 0.827 |
-| peak | at least 100 mV | 135.5 | 118.6 | 129.2 |
-| collector | at most 1.6 V | 1.542 | 1.534 | 1.499 |
-| fwhm | at most 350 ps | 165.9 | 167.0 | 154.0 |
-| inband | at least 70 % | 89.5 | 89.5 | 87.2 |
+| peak | at least 100 mV | 128.7 | 112.4 | 123.8 |
+| collector | at most 1.6 V | 1.533 | 1.525 | 1.493 |
+| fwhm | at most 350 ps | 165.7 | 166.8 | 153.9 |
+| inband | at least 70 % | 89.4 | 89.4 | 87.1 |
 | clean periods | at least 3 | 9 | 8 | 6 |
 | first pulse | at most 3 us | 0.492 | 0.463 | 0.764 |
-| power | at most 30 uW (tt only) | 11.25 | 7.80 | 14.55 |
+| power | at most 30 uW (tt only) | 11.22 | 7.77 | 14.52 |
 | power-down current | at most 500 nA (fast_hot only) | 299 | 0.29 | 361 |
-| reference start-up | at most 1 us | 0.491 | 0.508 | 0.548 |
+| reference start-up | at most 1 us | 0.492 | 0.506 | 0.548 |
 
 No block stopped working, so no crossing case was added as a row.
+
+## Time step
+
+The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`, and the tx bench caps the step at 1 ns. Each was compared once with a run whose maximum step is 2 ps (pulse, default `trtol`) or 0.1 ns (tx), on 2026-12-22 from the same netlists.
+
+| bench and case | figure | bench step | fine step |
+|---|---|---|---|
+| pulse, ss, 85 C, 1.08 V | peak_mv | 110.6 | 110.8 |
+| pulse, ss, 85 C, 1.08 V | fwhm_ps | 155.1 | 153.3 |
+| pulse, ff, -40 C, 1.32 V | peak_mv | 264.3 | 264.3 |
+| pulse, ff, -40 C, 1.32 V | inband_pct | 89.39 | 89.34 |
+| tx, tt | power_uw | 10.99 | 10.99 |
+| tx, tt | clean_periods | 7 | 7 |
+
+The fine pulse runs took about 330 s each and the fine tx run 57 s, against 7 s and 13 s for the benches.
