@@ -7,5 +7,5 @@ XMP1 edge clk vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 $ fan-out 1 on the clk b
 XMN1 edge clk vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ one third of XMP1 for a mid-rail trip
 
 * add wire load
-Cw_edge edge vss 5f
+Cw_edge edge vss 5f $ 20 um of route
 .ends edge_chain

@@ -54,9 +54,9 @@ XMN7 vbn pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls vbn to vss
 XMN8 base pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ holds the Q1 base low so the core stays off
 
 * Add wire loads
-Cw_vbp vbp vss 41f
-Cw_vbn vbn vss 21f
-Cw_pd pd vss 41f
+Cw_vbp vbp vss 41f $ 200 um of route
+Cw_vbn vbn vss 21f $ 100 um of route
+Cw_pd pd vss 41f $ 200 um of route
 .ends ptat_core
 
 .subckt ptat_ref vdd vss pd vbp vbn

@@ -46,8 +46,8 @@ XMND3 sink pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds the sink gate low
 XCV vdd vss cap_cmim w=36.5u l=36.5u $ 2.0 pF; holds the local rail for the 10 mA drive edge
 
 * add wire loads
-Cw_out out vss 11f
-Cw_prebias prebias vss 9f
-Cw_drive drive vss 7f
-Cw_base base vss 5f
+Cw_out out vss 11f $ 50 um of route
+Cw_prebias prebias vss 9f $ 40 um of route
+Cw_drive drive vss 7f $ 30 um of route
+Cw_base base vss 5f $ 20 um of route
 .ends pulse_core

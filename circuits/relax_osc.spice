@@ -66,6 +66,6 @@ XMP5 clk sob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives edge_chain's first 
 XMN5 clk sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of XMP5
 
 * add wire loads
-Cw_ct ct vss 7f
-Cw_clk clk vss 11f
+Cw_ct ct vss 7f $ 30 um of route
+Cw_clk clk vss 11f $ 50 um of route
 .ends relax_osc
