@@ -6,7 +6,7 @@ XMP1 n1 edge vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=3 $ taper 3 from edge_chain
 XMN1 n1 edge vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 $ one third of XMP1
 XMP2 n2 n1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 $ taper 3
 XMN2 n2 n1 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=3 $ taper 3; its fall sets the drive rise
-XMP3 drive n2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24 $ taper 3; 34 ps 10-90 rise into C_d, where 20u gave 58 ps and 25 % less spike
+XMP3 drive n2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24 $ taper 3; 22 to 50 ps 10-90 rise into C_d from the strongest to the weakest crossing; 90u slowed the stage before it
 XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only the falling edge, which the clamp takes
 
 * differentiate onto the base
@@ -35,7 +35,7 @@ XMNF vdd replica prebias vss sg13_lv_nmos w=3u l=1u ng=1 $ 2 uA at 0.67 uA/um; p
 XMPS sink vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit mirror for the sink bias
 XMNS sink sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ l=1u rather than 4u so the sink gate settles within 0.15 us
 XMNK prebias sink vss vss sg13_lv_nmos w=4u l=1u ng=8 $ eight fingers of XMNS's width, since one 5u device drew 3.7 uA; 2 uA follower bias
-XCB prebias vss cap_cmim w=36.5u l=36.5u $ 2.0 pF bypass, 20 C_d
+XCB prebias vss cap_cmim w=42u l=42u $ 2.65 pF bypass, 20 C_d
 
 * clear the bias in power-down
 XMND1 prebias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ empties the bypass in a few ns and holds XQ1 off

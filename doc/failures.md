@@ -14,7 +14,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## pulse_core
 
-**The peak missed 100 mV at ss, 85 C, 1.08 V.** With C_d of 100 fF the weakest crossing gave 95.8 mV, while ff, -40 C, 1.32 V gave 238 mV. At the weak crossing the drive edge rises in 47 ps instead of 21 ps, so the base rises only 0.56 V above the pre-bias. Three changes were tried at both crossings. R_E cut to 15 ohm gave 112 mV but took the collector to 1.57 V. A driver of 90 um gave 88 mV, because the stage before it then slowed the edge. C_d raised to 130 fF gave 116 mV with the collector at 1.54 V, and went in. Wire loads of 5 fF on the base and 7 fF on the drive node, added afterwards, took the weakest crossing to 111 mV.
+**The peak missed 100 mV at ss, 85 C, 1.08 V.** With C_d of 100 fF the weakest crossing gave 95.8 mV, while ff, -40 C, 1.32 V gave 238 mV. At the weak crossing the drive edge rises in 47 ps instead of 21 ps, so the base rises only 0.56 V above the pre-bias. Three changes were tried at both crossings. R_E cut to 15 ohm gave 112 mV but took the collector to 1.57 V. A driver of 90 um gave 88 mV, because the stage before it then slowed the edge. C_d raised to 130 fF gave 116 mV with the collector at 1.54 V, and went in. Wire loads of 5 fF on the base and 7 fF on the drive node, added afterwards, took the weakest crossing to 111 mV. The pre-bias bypass was then raised from 2.0 to 2.65 pF, so that it stays at 20 C_d.
 
 ## Benches
 

@@ -15,13 +15,13 @@ The run `make crossings` of 2026-12-22, on the schematic, met every row at every
 | row | limit | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
 | rate | 0.65 to 1.4 MHz | 1.148 to 1.197 | 1.100 to 1.159 | 0.788 to 0.827 |
-| peak | at least 100 mV | 128.7 | 112.4 | 123.8 |
-| collector | at most 1.6 V | 1.533 | 1.525 | 1.493 |
-| fwhm | at most 350 ps | 165.7 | 166.8 | 153.9 |
-| inband | at least 70 % | 89.4 | 89.4 | 87.1 |
+| peak | at least 100 mV | 128.6 | 112.9 | 123.7 |
+| collector | at most 1.6 V | 1.534 | 1.527 | 1.494 |
+| fwhm | at most 350 ps | 166.7 | 167.8 | 154.5 |
+| inband | at least 70 % | 89.5 | 89.5 | 87.1 |
 | clean periods | at least 3 | 9 | 8 | 6 |
 | first pulse | at most 3 us | 0.492 | 0.463 | 0.764 |
-| power | at most 30 uW (tt only) | 11.22 | 7.77 | 14.52 |
+| power | at most 30 uW (tt only) | 11.17 | 7.73 | 14.43 |
 | power-down current | at most 500 nA (fast_hot only) | 299 | 0.29 | 361 |
 | reference start-up | at most 1 us | 0.492 | 0.506 | 0.548 |
 
@@ -29,7 +29,7 @@ No block stopped working, so no crossing case was added as a row.
 
 ## Time step
 
-The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`, and the tx bench caps the step at 1 ns. Each was compared once with a run whose maximum step is 2 ps (pulse, default `trtol`) or 0.1 ns (tx), on 2026-12-22 from the same netlists.
+The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`, and the tx bench caps the step at 1 ns. Each was compared once with a run whose maximum step is 2 ps (pulse, default `trtol`) or 0.1 ns (tx), on 2026-12-22, before the pre-bias bypass was raised from 2.0 to 2.65 pF. Both step sizes ran on the same netlist.
 
 | bench and case | figure | bench step | fine step |
 |---|---|---|---|
