@@ -30,17 +30,24 @@ set num_threads=1
 op
 let match = i(vprobe) / i(vproberef)
 echo "bias_match = $&match"
+set matched = 1
 if abs(match - 1) gt 0.01
-  echo "error: opened loop is off the operating point"
+  set matched = 0
 end
 
 * Read the returned signal at 1 kHz
+* The gain is printed only when the opened loop sits at the closed operating point, so that a
+* mismatch leaves the row unmeasured instead of passing on the wrong bias.
 save v(vbp) v(diode)
 ac lin 1 1k 1k
 let returned = v(diode) / v(vbp)
 let gain = mag(returned)
 let phase = 180 / pi * ph(returned)
-echo "gain = $&gain"
-echo "phase_deg = $&phase"
+if $matched
+  echo "gain = $&gain"
+  echo "phase_deg = $&phase"
+else
+  echo "error: opened loop is off the operating point"
+end
 .endc
 .end

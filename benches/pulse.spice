@@ -18,6 +18,11 @@ xchain vdd 0 clk edge edge_chain
 xcore vdd 0 pd vbp edge out pulse_core
 xtank src out load antenna_lc
 
+* guide the reference to its running state
+* At -40 C the operating point of the cold HBTs can fail to converge from zero, so the
+* reference nodes are given starting values near their running levels.
+.nodeset v(vbp)={vdd-0.52} v(vbn)=0.33 v(xref.xcore.base)=0.72 v(xref.xcore.emitter)=0.043
+
 * start in the discharge half
 * C_t sits at 0.3 vdd, just above V_L, with the Schmitt output high, so the falling clk edge comes first.
 .ic v(xosc.ct)={0.3*vdd} v(xosc.so)={vdd} v(xosc.xs.y)=0 v(xosc.sob)=0 v(xosc.sof)={vdd} v(xosc.drv)=0 v(clk)={vdd}

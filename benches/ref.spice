@@ -1,6 +1,8 @@
 * PTAT reference start-up
 .include ../circuits/ptat_ref.spice
 .include ../circuits/relax_osc.spice
+.include ../circuits/pulse_core.spice
+.include antenna_lc.spice
 
 * Run 1 holds vdd settled and drops pd at 2 us; run 2 ramps vdd from 0 in 10 us with pd low.
 .param start_v={vdd} ramp=1n pd_high={vdd}
@@ -19,8 +21,10 @@ Xref cell 0 pd vbp vbn ptat_ref
 Xosc vdd 0 pd vbp vbn clk relax_osc
 Cclk clk 0 10f
 
-* Stand in for the pulse_core bias mirror, replica feed and 2 uA follower
-XMPC 0 vbp vdd vdd sg13_lv_pmos w=11u l=4u ng=1
+* Load with pulse_core, its edge held low so that it sends no pulse
+Vedge edge 0 0
+Xcore vdd 0 pd vbp edge out pulse_core
+Xtank vdd out load antenna_lc
 
 * Probe with a unit mirror
 XMPP probe vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1

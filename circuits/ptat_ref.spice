@@ -48,6 +48,11 @@ XMN4 kick vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit mirror: sinks I_unit an
 XMN5 vbp kick start vss sg13_lv_nmos w=0.15u l=4u ng=1 $ about 5 uA from vbp, weak to limit the overshoot
 XMN6 start pdb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ enable in series, blocks the start path in power-down
 
+* Hold vbp to vdd
+* The kick pulls vbp far below its final level when the only gates on it are the consumers',
+* and the loop then recovers slowly from the undershoot at -40 C.
+XCF vbp vdd cap_cmim w=12u l=12u $ 0.22 pF; 0.1 pF left slow_cold at 0.80 us and 0.6 pF slowed every corner to 0.76 to 1.04 us
+
 * Turn the mirrors off in power-down
 XMP6 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ pulls vbp and every consumer gate to vdd
 XMN7 vbn pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls vbn to vss

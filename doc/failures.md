@@ -2,6 +2,10 @@
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
 
+## ptat_ref
+
+**Start-up took 1.1 us at slow_cold once the ref bench carried the real pulse_core.** The bench had loaded vbp with a stand-in PMOS of 44 um2 of gate, about four times the three mirror gates that pulse_core puts there. With the real load the kick pulled vbp down to 0.43 V, the current overshot to 740 nA, then fell to 21 nA and took a microsecond to recover at -40 C. A 0.22 pF MIM from vbp to vdd now damps the kick, which gives 0.51 to 0.58 us over the corners and the crossings. 0.1 pF left slow_cold at 0.80 us, and 0.6 pF slowed every corner to between 0.76 and 1.04 us.
+
 ## relax_osc
 
 **V_L rose to 0.38 vdd at fast_hot.** The second Schmitt inverter was starved from vbp and vbn with four unit tails, which could not source the up to 0.7 uA that R2 carries. The low threshold then sat well above 0.25 vdd and the rate ran about 12 % above what R_t and C_t explain. The second inverter is now unstarved, at l = 0.5 um.
@@ -21,3 +25,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **The ref bench fell back to a transient operating point at slow_cold.** It held two copies of the reference, one in power-down and one at 0 V, and ngspice's gmin and source stepping failed on the pair at -40 C. The bench now runs one copy twice, with the supply ramp and the pd level set by alterparam, and both operating points converge.
 
 **The sleep bench lost its measures after the second run.** Vectors made before `reset` stay in the first run's plot, so the measurement window was empty, and a `find at` the last time point fell outside the run by rounding. The times now pass through variables, and the capacitor voltage is the run's last sample.
+
+**The pulse bench's operating point failed at ss, -40 C, 1.08 V with fast passives.** The bench starts with the reference running, and after the 0.22 pF filter went on vbp ngspice's gmin and source stepping and its transient fallback all failed on the cold HBTs of the reference. The run gave no figure, so the rows showed it as unmeasured. The bench now gives the reference nodes starting values near their running levels with .nodeset, and every corner and crossing converges without a fallback.

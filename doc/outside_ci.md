@@ -15,17 +15,17 @@ The run `make crossings` of 2026-12-22, on the schematic, met every row at every
 | row | limit | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
 | rate | 0.65 to 1.4 MHz | 1.148 to 1.197 | 1.100 to 1.159 | 0.788 to 0.827 |
-| peak | at least 100 mV | 128.6 | 112.9 | 123.7 |
+| peak | at least 100 mV | 128.5 | 112.9 | 123.7 |
 | collector | at most 1.6 V | 1.534 | 1.527 | 1.494 |
-| fwhm | at most 350 ps | 166.7 | 167.8 | 154.5 |
+| fwhm | at most 350 ps | 166.8 | 167.8 | 154.5 |
 | inband | at least 70 % | 89.5 | 89.5 | 87.1 |
 | clean periods | at least 3 | 9 | 8 | 6 |
 | first pulse | at most 3 us | 0.492 | 0.463 | 0.764 |
-| power | at most 30 uW (tt only) | 11.17 | 7.73 | 14.43 |
+| power | at most 30 uW (tt only) | 11.18 | 7.73 | 14.43 |
 | power-down current | at most 500 nA (fast_hot only) | 299 | 0.29 | 361 |
-| reference start-up | at most 1 us | 0.492 | 0.506 | 0.548 |
+| reference start-up | at most 1 us | 0.464 | 0.466 | 0.548 |
 
-No block stopped working, so no crossing case was added as a row.
+No block stopped working, so no crossing case was added as a row. An earlier run of the same target found the pulse bench's operating point failing at slow_fast_passives, -40 C, 1.08 V, and the bench was mended (see doc/failures.md).
 
 ## Time step
 
