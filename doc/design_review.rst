@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - A starved first Schmitt inverter switches where its two saturated tails balance, so mirror error moves V_M by hundreds of mV and can push V_H above vdd or V_L below ground.
      - serious
      - The first inverter is unstarved, with long-channel devices that set V_M and its crossbar current.
-     - rate at every corner; rate_mismatch, whose 30 samples at each corner stay within 0.756 to 1.217 MHz, with a V_H sigma of 4.2 mV at tt in `signoff sim` of the osc bench
+     - rate at every corner; rate_mismatch, whose 30 samples at each corner stay within 0.761 to 1.210 MHz, with a V_H sigma of 4.4 mV at tt in `signoff sim` of the osc bench
    * - 19
      - A transmitter that also sends a pulse at each falling clk edge, or spurs in some periods, still counted enough clean periods.
      - serious

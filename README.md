@@ -19,20 +19,20 @@ Every figure below comes from the CI run of `signoff run signoff/catapulse.toml`
 
 | row | limit | worst (schematic) | where | status |
 |---|---|---|---|---|
-| envelope FWHM | at most 350 ps | 166.7 ps | fast_hot, 85 C, 1.08 V | met |
+| envelope FWHM | at most 350 ps | 166.8 ps | fast_hot, 85 C, 1.08 V | met |
 | peak at the 50 ohm load | at least 100 mV | 110.4 mV | slow_cold, 85 C, 1.08 V | met |
 | in-band energy, 3.1 to 10.6 GHz | at least 70 % | 87.0 % | slow_cold, -40 C, 1.32 V | met |
-| collector maximum | at most 1.6 V | 1.535 V | fast_hot, -40 C, 1.32 V | met |
+| collector maximum | at most 1.6 V | 1.534 V | fast_hot, -40 C, 1.32 V | met |
 | repetition rate | 0.65 to 1.4 MHz | 0.769 to 1.197 MHz | slow_cold, -40 C, 1.08 V and fast_hot, 85 C, 1.32 V | met |
-| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.756 to 1.217 MHz | slow_cold and fast_hot | met |
+| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.761 to 1.210 MHz | slow_cold and fast_hot | met |
 | repetition rate within 20 % of 1 MHz (stretch) | 0.8 to 1.2 MHz | 0.769 MHz | slow_cold, -40 C, 1.08 V | missed, gates nothing |
 | clean pulse periods, tt | at least 3 | 7 | tt | met |
 | clean pulse periods | at least 3 | 5 | slow_cold | met |
 | first valid pulse after enable | at most 3 us | 0.671 us | slow_cold | met |
-| average supply power | at most 30 uW | 10.90 uW | tt | met |
+| average supply power | at most 30 uW | 10.91 uW | tt | met |
 | power-down current | at most 500 nA | 361 nA | fast_hot | met |
 | timing capacitor in power-down | at most 50 mV | 0.0003 mV | fast_hot | met |
-| reference start-up | at most 1 us | 0.587 us | tt | met |
+| reference start-up | at most 1 us | 0.583 us | tt | met |
 | reference loop gain | at most 0.7 | 0.320 | slow_cold | met |
 | model rate against transistors | at most 3 % | not built | | in signoff/pending |
 
