@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: all deps tables bench crossings test pytest signoff plots clean
+.PHONY: all deps tables bench crossings layout test pytest signoff plots clean
 
 all: $(DEPS) tables
 	@echo "make: whole transmitter at $(CORNER), schematic"
@@ -34,6 +34,13 @@ crossings: $(DEPS)
 	  echo "make: $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep '^row'; \
 	done; done
+
+# drawn pulse_core, written to build/gds/pulse_core.gds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pulse_core.py
 
 test: pytest signoff
 

@@ -29,7 +29,8 @@ xtank src out load antenna_lc
 
 .control
 set num_threads=1
-save v(load) v(clk) v(out)
+save v(load) v(clk) v(out) v(vdd) v(xcore.base) v(xcore.emitter) v(xcore.vreg) v(xcore.rep)
+save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xqc.qnpn13g2[ic]
 
 * resolve the ringing
 * A tighter truncation limit moves FWHM by 4 ps and costs a few CPU seconds.
@@ -40,6 +41,23 @@ tran 0.2n 1.1u
 
 * check the collector
 meas tran vc_max_v max v(out)
+
+* check the impulse stage against the model's stated range
+meas tran ic_peak max @q.xcore.xq1.qnpn13g2[ic]
+let ic_peak_ma = 1000*ic_peak
+let vbe = v(xcore.base) - v(xcore.emitter)
+meas tran vbe_peak_v max vbe
+print ic_peak_ma
+
+* check the clamp while it conducts
+* Its vce counts only where it carries more than 1 uA, so a clamp that never conducts reads 0.
+let clamp_on = @q.xcore.xqc.qnpn13g2[ic] gt 1u
+let clamp_vce = clamp_on * (v(xcore.vreg) - v(xcore.base))
+meas tran clamp_vce_v max clamp_vce
+
+* check the replica mirror's headroom before the edges
+let headroom = v(vdd) - v(xcore.rep)
+meas tran mirror_headroom_v find headroom at=0.1u
 
 * write the waveforms
 set wr_singlescale

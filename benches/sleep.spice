@@ -18,6 +18,7 @@ xboard src out load antenna_lc
 .control
 set num_threads=1
 save v(src) v(xtx.clk) v(xtx.xosc.ct) i(vsupply)
+save v(xtx.xcore.vreg) v(xtx.xcore.base) @q.xtx.xcore.xqc.qnpn13g2[ic]
 
 * find the second rising clk edge after enable
 tran 2p 4u 0 2n
@@ -42,5 +43,10 @@ let idd_na = -idd * 1e9
 let vcap_mv = vcap * 1e3
 echo "idd_na = $&idd_na"
 echo "vcap_mv = $&vcap_mv"
+
+* check the clamp through the pulses and the power-down edge
+let clamp_on = @q.xtx.xcore.xqc.qnpn13g2[ic] gt 1u
+let clamp_vce = clamp_on * (v(xtx.xcore.vreg) - v(xtx.xcore.base))
+meas tran clamp_vce_v max clamp_vce
 .endc
 .end
