@@ -47,7 +47,7 @@ test: pytest signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -56,8 +56,9 @@ signoff: $(DEPS)
 	cat signoff/pending; \
 	exit $$status
 
-plots: tables
+plots: tables layout
 	$(PYTHON) -m catapulse.plots
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ xtank src out load antenna_lc
 
 * guide the reference to its running state
 * At -40 C the operating point of the cold HBTs can fail to converge from zero, so the
-* reference nodes are given starting values near their running levels.
+* reference and the core's bias nodes are given starting values near their running levels.
 .nodeset v(vbp)={vdd-0.52} v(vbn)=0.33 v(xref.xcore.base)=0.72 v(xref.xcore.emitter)=0.043
+.nodeset v(xcore.rep)=0.65 v(xcore.prebias)=0.64 v(xcore.shift)=0.2 v(xcore.vreg)=0.95
 
 * start in the discharge half
 * C_t sits at 0.3 vdd, just above V_L, with the Schmitt output high, so the falling clk edge comes first.

@@ -27,8 +27,13 @@ Xcore vdd 0 pd vbp edge out pulse_core
 Xtank vdd out load antenna_lc
 
 * Probe with a unit mirror
+* The meter sees the probe current through a 10 ns low-pass. Each clk edge of relax_osc kicks
+* pd and vdd, and the probe's own channel charge then returns a spike of a few tens of ps that
+* reached 6 % at fast_mixed, while the mirror current itself moved well under 1 %.
 XMPP probe vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Vprobe probe 0 0
+Cmeter probe 0 10p
+Rmeter probe meter 1k
+Vprobe meter 0 0
 
 * Start in power-down with the Schmitt output low and C_t empty
 .ic v(xosc.so)=0 v(xosc.ct)=0

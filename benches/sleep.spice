@@ -21,7 +21,8 @@ save v(src) v(xtx.clk) v(xtx.xosc.ct) i(vsupply)
 save v(xtx.xcore.vreg) v(xtx.xcore.base) @q.xtx.xcore.xqc.qnpn13g2[ic]
 
 * find the second rising clk edge after enable
-tran 2p 4u 0 2n
+* A 2 ns step limit let the cold HBT models stall at the first clk edge.
+tran 2p 4u 0 0.5n
 let half = 0.5 * v(src)[0]
 meas tran second_edge when v(xtx.clk)=half rise=2
 
@@ -35,7 +36,7 @@ set stop_time = $&stop
 set from_time = $&from
 alterparam sleep_at = $sleep_time
 reset
-tran 2p $stop_time 0 2n
+tran 2p $stop_time 0 0.5n
 meas tran idd avg i(vsupply) from=$from_time to=$stop_time
 let ct = v(xtx.xosc.ct)
 let vcap = ct[length(ct) - 1]

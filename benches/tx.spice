@@ -16,7 +16,8 @@ xboard src out load antenna_lc
 .control
 set num_threads=1
 save v(load) v(xtx.clk) v(pd) v(src) v(out) i(vsupply)
-tran 2p 8.5u 0 1n
+* A 1 ns step limit let the cold HBT models stall at the first clk edge at fast_mixed.
+tran 2p 8.5u 0 0.5n
 
 * collector swing over the whole run
 meas tran vc_max max v(out)

@@ -52,7 +52,7 @@ def pulse_shape(corner="tt"):
     axis.set_xlim(-300, 1000)
     axis.set_xlabel("time from peak (ps)")
     axis.set_ylabel("load voltage (mV)")
-    axis.set_title(f"pulse bench, {corner}, schematic")
+    axis.set_title(f"pulse bench, {corner}, extracted pulse_core")
     axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -77,7 +77,7 @@ def pulse_train(corner="tt"):
     bottom.plot(time, table["v(load)"] * 1e3)
     bottom.set_ylabel("load (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"tx bench, {corner}, schematic")
+    top.set_title(f"tx bench, {corner}, extracted pulse_core")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -9,20 +9,31 @@ XMN2 n2 n1 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=3 $ taper 3; its fall sets th
 XMP3 drive n2 vreg vdd sg13_lv_pmos w=60u l=0.13u ng=24 $ taper 3; source on vreg, so the drive swing no longer follows vdd
 XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only the falling edge, which the clamp takes
 
-* regulate the drive rail
-* vreg is the gate-source voltage of two long NMOS diodes. It rises about 0.6 mV/K and about
-* 0.15 V from ff to ss, which offsets the weaker HBT and slower edges when hot and slow.
-XMPG vreg vbp vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 $ about 0.5 uA; 0.39 V of headroom at 1.08 V, -40 C
-XMNG vreg vreg stack vss sg13_lv_nmos w=0.3u l=4u ng=1 $ strong inversion for the positive temperature slope
-XMNG2 stack stack shunt vss sg13_lv_nmos w=0.5u l=4u ng=1 $ together 0.81 V at ff, -40 C to 1.07 V at ss, 85 C
-XMNE shunt pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the shunt in power-down
-XCG vreg vss cap_cmim w=44.7u l=44.7u $ 3.0 pF; the 0.27 pC of each drive edge droops it by 90 mV
-XMPP vreg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds vreg at vdd in power-down
+* set the drive rail level
+* vref is one long NMOS diode in strong inversion over an rhigh resistor, fed with about 1 uA
+* from vbp. It rises about 1 mV/K and about 0.15 V from ff to ss, which offsets the weaker HBT
+* and slower edges when hot and slow. The rhigh drop rises with that layer's corner while the
+* vbp current falls with rppd's, so R_E's spread is partly offset too.
+XMPT vref vbp vdd vdd sg13_lv_pmos w=3.3u l=2u ng=1 $ about 1 uA
+XMNG vref vref stack vss sg13_lv_nmos w=0.5u l=8u ng=1 $ 0.54 V at tt; its overdrive gives the positive slope
+XRG stack vss vss rhigh w=0.5u l=135u b=0 $ 370 kohm, 0.38 V at tt
 
-* Precharge vreg from vdd
-* The shunt then pulls vreg down to its level within a few ns of enable, where the 0.5 uA mirror
-* would take several microseconds to charge 3 pF from zero.
-XMPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ local pd inverter, two gates only
+* buffer vref onto vreg
+* A PMOS shift down and a PMOS follower back up, as for the pre-bias, so vreg sinks the excess
+* of its 3 uA pull-up within nanoseconds and sits within 10 mV of vref.
+XMPLV gref gref vref vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ 200 nA
+XMNLV gref sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ unit sink
+XMPFV vss gref vreg vdd sg13_lv_pmos w=15u l=0.5u ng=5 $ 3 uA at the density of XMPLV
+XMPG vreg vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ about 3 uA; l=1u keeps its gate off vbp, which slowed the reference start-up to 0.95 us at 10u/2u
+XCG vreg vss cap_cmim w=44.7u l=44.7u $ 3.0 pF; each drive edge takes 0.27 pC and droops it by 90 mV
+
+* precharge vreg in power-down
+* vreg starts from vdd and the follower pulls it down after enable, because the 3 uA pull-up
+* would take a microsecond to charge 3 pF from zero. The first pulse after enable still sees
+* the rail up to 0.1 V high while the reference settles.
+XMPP vreg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds vreg at vdd
+XMPU gref pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the follower off until the sink starts
+XMPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ local pd inverter, four gates only
 XMNI pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ same
 
 * differentiate onto the base
@@ -38,7 +49,7 @@ XQC vreg prebias base vss npn13G2 Nx=1 $ smallest device; adds 3 fF to the base
 
 * fire the impulse stage
 XQ1 out base emitter vss npn13G2 Nx=8 $ 11 to 21 mA peak over the corners and limits, within the model's 24 mA
-XRE emitter vss vss rppd w=26u l=0.5u b=0 $ about 8 ohm with contacts; 9 ohm gave 119 mV at the weakest case
+XRE emitter vss vss rppd w=32u l=0.5u b=0 $ about 7 ohm with contacts; sized with the rail for 120 mV at the weakest case and 21 mA at the strongest
 
 * replicate the base bias
 XMPR1 rep vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit mirror, 200 nA at gm/ID 13
@@ -55,7 +66,7 @@ XMNS sink sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ sink diode
 * A PMOS follower needs no gate above vdd, where an NMOS follower from Vbe plus Vgs ran the
 * replica mirror out of headroom at -40 C and 1.08 V.
 XMPF vss shift prebias vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 1 uA at 0.56 times XMPL's density; the pre-bias lands within 10 mV of rep
-XMPFS prebias vbp vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 $ about 1 uA pull-up
+XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ about 1 uA pull-up, short to keep its gate off vbp
 XCB prebias vss cap_cmim w=44.7u l=44.7u $ 3.0 pF bypass, 20 C_d
 
 * boost the pre-bias after enable

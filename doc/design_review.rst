@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - 3
      - A differentiator returned to an unbypassed replica node acted as a capacitive divider, saturated the stage and starved later pulses of a train.
      - serious
-     - The pre-bias node is bypassed by at least 20 C_d of MIM, and R_d (C_d + C_base) is 30 to 50 ps. The pulse bench runs a real falling edge before the measured rising edge.
+     - The pre-bias node is bypassed by at least 20 C_d of MIM, and R_d (C_d + C_base) is about 120 ps, since at 52 ps the spike ended before the current had charged the tank. The pulse bench runs a real falling edge before the measured rising edge.
      - pulse bench; function_tt, function
    * - 4
      - A model built on the drawn C_t misses the rate by 5 to 14 % because the node also carries gates, drains, wire load and the corner's MIM scaling.
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - 13
      - A bypass charged by the replica current alone takes microseconds to reach Vbe, and drains only through junctions in power-down.
      - serious
-     - A source follower of about 2 uA drives the bypassed node, and a pull-down holds it at vss in power-down.
+     - A PMOS follower with about 1 uA of pull-up holds the bypassed node, an NMOS booster charges it within about 0.2 us of enable, and a pull-down holds it at vss in power-down.
      - first_pulse, function, sleep_current
    * - 14
      - rsil degeneration moves 0.68 to 1.35 of nominal between the crossings and takes the collector to 1.54 V.
@@ -107,3 +107,38 @@ The plan was reviewed before design work by reading and hand calculation against
      - serious
      - clean_periods pairs each pulse with its own rising clk edge and is 0 if any complete clk period holds anything but one valid pulse, or if any excursion above 30 mV stands elsewhere in the run, before the first pulse too.
      - function_tt, function; tests/test_train.py with pulses and spurs at falling edges; the planted fault tests/faults/even_edge_chain.patch, which moves the pulse to the falling clk edge and fails function_tt
+   * - 20
+     - The peak failed where rppd and cap_cmim cross: 95.5 mV at slow_mixed, 85 C, 1.08 V, and 290.6 mV with the collector at 1.544 V at fast_mixed, -40 C, 1.32 V, because the spike followed vdd.
+     - serious
+     - The last core inverter runs from vreg, a rail set by a long NMOS diode over an rhigh resistor, buffered by a PMOS follower and held by 3.0 pF of MIM. It does not follow vdd, and it rises when hot, on slow devices and with high rhigh. R_E is about 7 ohm and C_d 150 fF. The crossings of all passives against the transistors, run outside CI, gave the shape of the rail.
+     - fwhm, peak, inband, collector and core_peak at slow_mixed and fast_mixed; function and first_pulse there
+   * - 21
+     - The clamp conducted at a vce of 1.62 V, and 1.74 V when pd rose in the discharge half, because its collector was vdd and the base fell to -0.43 V.
+     - serious
+     - The clamp's collector is vreg, and the drive falls from vreg rather than vdd. Its largest vce while it conducts is 1.30 V on the schematic.
+     - clamp (pulse bench) and clamp_sleep (sleep bench), held at 1.6 V at every corner
+   * - 22
+     - The impulse stage reached 25.5 to 27.6 mA and vbe of 0.98 to 1.05 V, beyond the model's stated 24 mA and 0.96 V.
+     - serious
+     - The regulated rail bounds the spike, so the peak current stays at 11.2 to 20.9 mA on the schematic. vbe still exceeds 0.96 V at -40 C, which the README states with its figure.
+     - ic_peak at 24 mA at every corner and limit; vbe_peak_v printed by the pulse bench
+   * - 23
+     - Extraction could take the 110 mV weakest case under 100 mV, and C-only extraction carries no resistance in the emitter path.
+     - serious
+     - The schematic aims at 115 mV or more at the weakest case (119.6 mV). The layout keeps the base compact with C_d's Metal5 plate on the drive side, and draws the emitter path wide. The layout script prints that path's resistance from sheet resistance and squares.
+     - the pulse rows and core_peak on the extracted core; the printed emitter-path resistance in the README
+   * - 24
+     - The replica node sat at Vbe plus an NMOS Vgs, 1.060 V at slow_cold and 1.08 V, which left 20 mV across the replica mirror.
+     - moderate
+     - A PMOS level shift down from the replica and a PMOS follower back up replace the NMOS follower, so the replica mirror sits one Vbe below vdd.
+     - mirror_headroom at 0.15 V at every corner and limit (0.387 V at -40 C and 1.08 V)
+   * - 25
+     - The README said that the impulse stage draws no bias between pulses, and this table gave R_d (C_d + C_base) as 30 to 50 ps.
+     - minor
+     - Both texts are corrected. The impulse stage idles near 0.25 uA at tt, the rest of pulse_core's bias draws about 5.7 uA, and the time constant is about 120 ps.
+     - the README and finding 3 above
+   * - 26
+     - The whole-transmitter rows ran only at each corner's own supply and temperature, so the 85 C, 1.08 V case of the slow devices never ran in tx.
+     - minor
+     - slow_mixed sits at 85 C and 1.08 V with slow devices and the weak passives.
+     - function and first_pulse at slow_mixed

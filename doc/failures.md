@@ -20,7 +20,38 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The peak missed 100 mV at ss, 85 C, 1.08 V.** With C_d of 100 fF the weakest crossing gave 95.8 mV, while ff, -40 C, 1.32 V gave 238 mV. At the weak crossing the drive edge rises in 47 ps instead of 21 ps, so the base rises only 0.56 V above the pre-bias. Three changes were tried at both crossings. R_E cut to 15 ohm gave 112 mV but took the collector to 1.57 V. A driver of 90 um gave 88 mV, because the stage before it then slowed the edge. C_d raised to 130 fF gave 116 mV with the collector at 1.54 V, and went in. Wire loads of 5 fF on the base and 7 fF on the drive node, added afterwards, took the weakest crossing to 111 mV. The pre-bias bypass was then raised from 2.0 to 2.65 pF, so that it stays at 20 C_d.
 
+**The peak missed 100 mV where the passives cross.** With the last inverter on vdd, the pulse bench gave 95.5 mV at slow_mixed, 85 C, 1.08 V and 290.6 mV with the collector at 1.544 V at fast_mixed, -40 C, 1.32 V. The spike followed vdd, and the peak grew about 2.6 times as fast as the supply. Three rails for the last inverter were tried, each with the pulse bench at both mixed corners and all four supply and temperature limits.
+- A fixed 0.95 V source, as a probe only, still spread the peak from 69 to 173 mV, because the hot HBT and the slow edges remain. It showed that the rail must rise when hot and on slow devices.
+- One long NMOS diode (0.15/16 um) fed from vbp rose 2.5 mV/K, so cold became the weak side (44 mV at slow_mixed, -40 C).
+- Two stacked NMOS diodes (0.3/4 and 0.5/4 um) cut the spread to 1.65 to 1. With R_E cut to 8 ohm and C_d raised to 150 fF, the locked corners gave 126.6 to 244.9 mV and at most 22.9 mA, and this rail went in first.
+
+**The two-diode rail missed at the crossings.** `make crossings` on the extracted core gave 98.1 mV at ff, 85 C, 1.08 V with slow passives, and 26.5 mA of peak current at ss, -40 C, 1.32 V with fast passives. The rail's current comes from vbp, which falls as rppd rises, so the rail moved with the passives the wrong way. The pulse bench was then run with an ideal rail at 0.90 and 1.00 V at every corner and crossing, which gave the rail that each case needs: about 1.4 mV/K, and 0.15 V more on ss than on ff. One long diode over an rhigh resistor has that shape, and the rhigh drop rises with its own corner. Three sizes were tried on the pulse bench at every corner and crossing.
+- A 0.2/8 um diode over 60 um of rhigh gave 15 mV at fast_hot, -40 C. The ideal-rail table does not hold below about 0.85 V, where XMP3 loses its drive.
+- A 0.25/8 um diode over 150 um ran 26.6 mA at slow_cold, -40 C, 1.32 V.
+- A 1.5/8 um diode over 80 um at 3 uA gave 120.5 to 240.2 mV with at most 22.4 mA everywhere, and was kept at that shape.
+
+**The first pulse after enable was too strong.** vreg was precharged to vdd in power-down and pulled down by its shunt after enable, which took about 0.5 us. The reference also overshoots at start-up, so every mirror from vbp carries several times its current for about 0.4 us, and a rail set by a resistor follows that current. With the committed two-diode rail, the first pulse at fast_mixed reached 378 mV and the collector 1.616 V in the tx bench, which no row read. Four fixes were tried.
+- A 3 uA shunt with a 1.5 pF MIM settled faster, but its level still followed the inflated current.
+- A booster gated by the shunt current overshot to 1.27 V, because its threshold came from vbp too.
+- An RC filter on the mirror gate loaded vbp and slowed the reference's settling to about 2 us.
+- Without the precharge, the first pulse at slow_mixed fell to 33 mV, an excursion that is not a valid pulse, so clean_periods would be 0.
+The rail is now set on a small node (vref) and buffered onto vreg by a PMOS follower, which sinks the excess within nanoseconds. The first pulse at fast_mixed is still about 1.8 times the later ones, with the collector at 1.544 V. The row collector_train now holds the tx bench's collector at 1.6 V.
+
+**The tx and sleep benches stalled at fast_mixed.** With a step limit of 1 ns (tx) or 2 ns (sleep), ngspice stopped with 'timestep too small' in an HBT at -40 C at the first clk edge, and the extracted core failed where the schematic had passed. Both benches now limit the step to 0.5 ns, which runs every corner and takes about 25 s a run.
+
+**The first pulse fell to 71 mV at slow_mixed.** The PMOS pre-bias follower only sinks, and its 1 uA pull-up needed about 1 us to charge the bypass, so the first rising edge met a pre-bias of 0.36 V and clean_periods was 0. An NMOS booster from a wide diode on the replica node now charges the bypass. A 0.3 um booster stopped 0.2 V short of the target, 1.5 um gave a first pulse of 112 mV, and 3 um gives 119 mV.
+
+**The replica mirror had no headroom at -40 C and 1.08 V.** The NMOS follower needs its gate at Vbe plus Vgs, which is 1.06 V at slow_cold. Wider level-shift and follower devices (4/20, 10/50 and 20/100 um) left at most 72 mV, because an NMOS gate-source voltage at ss and -40 C stays above 0.3 V even in weak inversion. The pre-bias now comes from a PMOS level shift down from the replica and a PMOS follower back up, so the replica mirror only sits one Vbe below vdd (0.387 V of headroom).
+
+**The reference start-up slowed to 0.95 us at slow_cold.** The rail's mirrors at l = 2 um (10/2 um for the follower's pull-up) doubled the gate area on vbp, and the reference took 0.91 us at tt and 0.95 us at slow_cold to settle within 5 %. The two mirrors that only bias a follower (XMPG and XMPFS) are now at l = 1 um, which gives 0.74 us at tt. The mirror that sets vref stays at l = 2 um, because at 1 um its current fell at -40 C and the peak at ss, -40 C with fast passives fell to 86 mV.
+
+## Layout
+
+**The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
+
 ## Benches
+
+**The ref bench counted picosecond spikes as an unsettled reference.** On the extracted core at fast_mixed, the probe current showed spikes of up to 6 % at each clk edge of the oscillator, lasting a few tens of ps, while vbp moved 0.25 mV, which changes a unit mirror's current by about 0.6 %. The spikes are the probe's own channel charge, returned as pd and vdd are kicked, and on the schematic they were 2.3 %. The bench's meter now sees the probe current through a 10 ns low-pass (1 kohm and 10 pF), so the figure counts the mirror current and not the probe's charge. Start-up is 0.68 to 0.80 us on the extracted core.
 
 **The ref bench fell back to a transient operating point at slow_cold.** It held two copies of the reference, one in power-down and one at 0 V, and ngspice's gmin and source stepping failed on the pair at -40 C. The bench now runs one copy twice, with the supply ramp and the pd level set by alterparam, and both operating points converge.
 
