@@ -7,7 +7,7 @@ DEPS := build/.deps
 
 .PHONY: all deps tables bench crossings layout test pytest signoff plots clean
 
-all: $(DEPS) tables
+all: $(DEPS) tables layout
 	@echo "make: whole transmitter at $(CORNER), schematic"
 	signoff sim signoff/catapulse.toml tx --corner $(CORNER)
 
@@ -22,13 +22,13 @@ tables: $(DEPS)
 	$(PYTHON) -m catapulse.tables build
 
 # one bench at one corner, for example: make bench BENCH=osc CORNER=slow_cold
-bench: $(DEPS)
+bench: $(DEPS) layout
 	signoff sim signoff/catapulse.toml $(BENCH) --corner $(CORNER)
 
 # every block's shortest bench at the crossing corners, outside CI
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := ref osc pulse tx sleep
-crossings: $(DEPS)
+crossings: $(DEPS) layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "make: $$bench at $$corner"; \

@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - Extraction could take the 110 mV weakest case under 100 mV, and C-only extraction carries no resistance in the emitter path.
      - serious
      - The schematic aims at 115 mV or more at the weakest case (119.6 mV). The layout keeps the base compact with C_d's Metal5 plate on the drive side, and draws the emitter path wide. The layout script prints that path's resistance from sheet resistance and squares.
-     - the pulse rows and core_peak on the extracted core; the printed emitter-path resistance in the README
+     - the pulse rows and core_peak on the extracted core (weakest 107.2 mV and 108.1 mV); the printed emitter-path resistance, 0.065 ohm, in the README
    * - 24
      - The replica node sat at Vbe plus an NMOS Vgs, 1.060 V at slow_cold and 1.08 V, which left 20 mV across the replica mirror.
      - moderate
