@@ -16,7 +16,7 @@ XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only 
 * vbp current falls with rppd's, so R_E's spread is partly offset too.
 XMPT vref vbp vdd vdd sg13_lv_pmos w=3.3u l=2u ng=1 $ about 1 uA
 XMNG vref vref stack vss sg13_lv_nmos w=0.5u l=8u ng=1 $ 0.54 V at tt; its overdrive gives the positive slope
-XRG stack vss vss rhigh w=0.5u l=135u b=0 $ 370 kohm, 0.38 V at tt
+XRG stack vss vss rhigh w=0.5u l=44.45u b=2 $ 370 kohm, 0.38 V at tt; three stripes of 44.45 um, which the model reads as 134.7 um
 
 * buffer vref onto vreg
 * A PMOS shift down and a PMOS follower back up, as for the pre-bias, so vreg sinks the excess
@@ -49,7 +49,7 @@ XQC vreg prebias base vss npn13G2 Nx=1 $ smallest device; adds 3 fF to the base
 
 * fire the impulse stage
 XQ1 out base emitter vss npn13G2 Nx=8 $ 11 to 21 mA peak over the corners and limits, within the model's 24 mA
-XRE emitter vss vss rppd w=32u l=0.5u b=0 $ about 7 ohm with contacts; sized with the rail for 120 mV at the weakest case and 21 mA at the strongest
+XRE emitter vss vss rppd w=32u l=0.5u b=0 $ 6.2 ohm with contacts at tt; sized with the rail for 120 mV at the weakest case and 21 mA at the strongest
 
 * replicate the base bias
 XMPR1 rep vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit mirror, 200 nA at gm/ID 13
@@ -65,7 +65,7 @@ XMNS sink sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ sink diode
 * follow back up onto the pre-bias node
 * A PMOS follower needs no gate above vdd, where an NMOS follower from Vbe plus Vgs ran the
 * replica mirror out of headroom at -40 C and 1.08 V.
-XMPF vss shift prebias vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 1 uA at 0.56 times XMPL's density; the pre-bias lands within 10 mV of rep
+XMPF vss shift prebias vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 1 uA at 0.56 times XMPL's density; the pre-bias sits about 13 mV under rep at tt
 XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ about 1 uA pull-up, short to keep its gate off vbp
 XCB prebias vss cap_cmim w=44.7u l=44.7u $ 3.0 pF bypass, 20 C_d
 

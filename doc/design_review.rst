@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - 20
      - The peak failed where rppd and cap_cmim cross: 95.5 mV at slow_mixed, 85 C, 1.08 V, and 290.6 mV with the collector at 1.544 V at fast_mixed, -40 C, 1.32 V, because the spike followed vdd.
      - serious
-     - The last core inverter runs from vreg, a rail set by a long NMOS diode over an rhigh resistor, buffered by a PMOS follower and held by 3.0 pF of MIM. It does not follow vdd, and it rises when hot, on slow devices and with high rhigh. R_E is about 7 ohm and C_d 150 fF. The crossings of all passives against the transistors, run outside CI, gave the shape of the rail.
+     - The last core inverter runs from vreg, a rail set by a long NMOS diode over an rhigh resistor, buffered by a PMOS follower and held by 3.0 pF of MIM. It does not follow vdd, and it rises when hot, on slow devices and with high rhigh. R_E is 6.2 ohm and C_d 150 fF. The crossings of all passives against the transistors, run outside CI, gave the shape of the rail.
      - fwhm, peak, inband, collector and core_peak at slow_mixed and fast_mixed; function and first_pulse there
    * - 21
      - The clamp conducted at a vce of 1.62 V, and 1.74 V when pd rose in the discharge half, because its collector was vdd and the base fell to -0.43 V.
