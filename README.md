@@ -17,7 +17,7 @@ The last inverter of pulse_core runs from vreg, a regulated rail of about 0.75 t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/catapulse.toml` at commit 62f7f6a on 2026-12-22, and the core row from `signoff run signoff/pulse_core.toml` in the same tree. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep and ref run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` of the same circuit on the same day.
+Every figure below comes from `signoff run signoff/catapulse.toml` at commit 62f7f6a on 2026-12-22, and the core row from `signoff run signoff/pulse_core.toml` in the same tree. The CI run of `bash .ci/run` on a clean clone at commit a87d9d4, which draws the reference resistor in the same form, gave the same figures. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep and ref run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` of the same circuit on the same day.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
