@@ -9,9 +9,9 @@ Rsupply src vdd 1
 Vpd pdsource 0 0
 Rpd pdsource pd 1k
 
-* clk with the clk buffer's edges
-* 40 ps edges through 200 ohm, close to the clk node of relax_osc with its route
-Vclk clksource 0 pwl(0 {vdd} 0.3u {vdd} 0.30004u 0 0.6u 0 0.60004u {vdd})
+* clk with the edges of relax_osc's clk node
+* 0.55 ns ramps through 200 ohm give the 0.44 ns 10-90 edge that the pulse bench shows at tt.
+Vclk clksource 0 pwl(0 {vdd} 0.3u {vdd} 0.30055u 0 0.6u 0 0.60055u {vdd})
 Rclk clksource clk 200
 Cw_clk clk 0 11f
 

@@ -25,12 +25,12 @@ XMPLV gref gref vref vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ 200 nA
 XMNLV gref sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ unit sink
 XMPFV vss gref vreg vdd sg13_lv_pmos w=15u l=0.5u ng=5 $ 3 uA at the density of XMPLV
 XMPG vreg vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ about 3 uA; l=1u keeps its gate off vbp, which slowed the reference start-up to 0.95 us at 10u/2u
-XCG vreg vss cap_cmim w=44.7u l=44.7u $ 3.0 pF; each drive edge takes 0.27 pC and droops it by 90 mV
+XCG vreg vss cap_cmim w=44.7u l=44.7u $ 3.0 pF; each drive edge droops it by about 70 mV at tt, refilled within 0.2 us
 
 * precharge vreg in power-down
 * vreg starts from vdd and the follower pulls it down after enable, because the 3 uA pull-up
 * would take a microsecond to charge 3 pF from zero. The first pulse after enable still sees
-* the rail up to 0.1 V high while the reference settles.
+* the rail about 60 mV high while the reference settles.
 XMPP vreg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds vreg at vdd
 XMPU gref pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the follower off until the sink starts
 XMPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ local pd inverter, four gates only
@@ -65,8 +65,8 @@ XMNS sink sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ sink diode
 * follow back up onto the pre-bias node
 * A PMOS follower needs no gate above vdd, where an NMOS follower from Vbe plus Vgs ran the
 * replica mirror out of headroom at -40 C and 1.08 V.
-XMPF vss shift prebias vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 1 uA at 0.56 times XMPL's density; the pre-bias sits about 13 mV under rep at tt
-XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ about 1 uA pull-up, short to keep its gate off vbp
+XMPF vss shift prebias vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 0.86 uA at tt, half XMPL's density; the pre-bias sits about 13 mV under rep
+XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ 0.86 uA pull-up at tt, short to keep its gate off vbp
 XCB prebias vss cap_cmim w=44.7u l=44.7u $ 3.0 pF bypass, 20 C_d
 
 * boost the pre-bias after enable

@@ -48,7 +48,7 @@ In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 1
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.031 V (slow_cold, -40 C, 1.32 V on the extracted core), so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA.
-- The first pulse after enable is stronger than the later ones, up to about 1.8 times at fast_mixed, because vreg starts from vdd and the reference overshoots while it starts. The collector then reaches 1.511 V, which the collector_train row holds at 1.6 V.
+- The first pulse after enable is stronger than the later ones, about 1.5 times at fast_mixed (217 against 145 mV in the tx bench on the schematic), because vreg starts about 60 mV high while the reference settles. The collector then reaches 1.511 V, which the collector_train row holds at 1.6 V.
 - The emitter path of the impulse stage (XQ1 emitter to the vss port, R_E excluded) is 0.065 ohm, which `make layout` prints from the sheet resistance and squares drawn. The extraction carries capacitance only, so this resistance is not in the simulated netlist. At about 3 mV of peak per ohm it costs about 0.2 mV.
 
 ![Pulse at the load from `make bench BENCH=pulse CORNER=tt` on 2026-12-22, extracted pulse_core, at the weakest and strongest supply and temperature](doc/pulse.png)

@@ -35,7 +35,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - A booster gated by the shunt current overshot to 1.27 V, because its threshold came from vbp too.
 - An RC filter on the mirror gate loaded vbp and slowed the reference's settling to about 2 us.
 - Without the precharge, the first pulse at slow_mixed fell to 33 mV, an excursion that is not a valid pulse, so clean_periods would be 0.
-The rail is now set on a small node (vref) and buffered onto vreg by a PMOS follower, which sinks the excess within nanoseconds. The first pulse at fast_mixed is still about 1.8 times the later ones, with the collector at 1.544 V. The row collector_train now holds the tx bench's collector at 1.6 V.
+The rail is now set on a small node (vref) and buffered onto vreg by a PMOS follower, which sinks the excess within nanoseconds. The first pulse at fast_mixed is still about 1.5 times the later ones (217 against 145 mV on the schematic), with vreg about 60 mV high at that edge and the collector at 1.511 V on the extracted core. The row collector_train now holds the tx bench's collector at 1.6 V.
 
 **The tx and sleep benches stalled at fast_mixed.** With a step limit of 1 ns (tx) or 2 ns (sleep), ngspice stopped with 'timestep too small' in an HBT at -40 C at the first clk edge, and the extracted core failed where the schematic had passed. Both benches now limit the step to 0.5 ns, which runs every corner and takes about 25 s a run.
 
@@ -50,6 +50,8 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 **The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
 
 ## Benches
+
+**The core bench drove clk with an edge ten times too fast.** It used 40 ps ramps and said they matched the clk node of relax_osc, which in fact rises in 0.44 ns (10 to 90 %) at tt. The bench now uses 0.55 ns ramps through 200 ohm, which give that edge. core_peak did not move (108.05 mV at slow_mixed against 108.06 mV), because the edge_chain stage and the core's three inverters sharpen the edge again.
 
 **The ref bench counted picosecond spikes as an unsettled reference.** On the extracted core at fast_mixed, the probe current showed spikes of up to 6 % at each clk edge of the oscillator, lasting a few tens of ps, while vbp moved 0.25 mV, which changes a unit mirror's current by about 0.6 %. The spikes are the probe's own channel charge, returned as pd and vdd are kicked, and on the schematic they were 2.3 %. The bench's meter now sees the probe current through a 10 ns low-pass (1 kohm and 10 pF), so the figure counts the mirror current and not the probe's charge. Start-up is 0.68 to 0.80 us on the extracted core.
 
