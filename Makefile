@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: all deps tables bench crossings layout test pytest signoff plots clean
+.PHONY: all deps tables bench crossings layout test pytest signoff plots spectrum clean
 
 all: $(DEPS) tables layout
 	@echo "make: whole transmitter at $(CORNER), schematic"
@@ -59,6 +59,10 @@ signoff: $(DEPS) layout
 plots: tables layout
 	$(PYTHON) -m catapulse.plots
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
+
+# 1000-pulse spectrum of the model against the FCC indoor mask, outside CI
+spectrum: $(DEPS) layout
+	$(PYTHON) -m catapulse.spectrum tt fast_mixed slow_mixed
 
 clean:
 	rm -rf build

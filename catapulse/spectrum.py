@@ -1,0 +1,522 @@
+"""Long-train spectrum against the FCC indoor UWB mask."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time as clock
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from catapulse import post, pulse, train
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/catapulse.toml"
+LIMITS = ROOT / "signoff" / "catapulse.limits.toml"
+BUILD = ROOT / "build" / "spectrum"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "fast_mixed", "slow_mixed")
+
+PULSES = 1000
+LOAD = 50.0
+TAIL = 5e-9
+BIN = 1e6
+LOW = 960e6
+HIGH = 12e9
+EDGE_BEFORE = post.PULSE_BEFORE
+CHECKS = (1.61e9, 3.1e9, 6e9, 10.6e9)
+
+# 47 CFR 15.517(c), indoor UWB, average EIRP in dBm/MHz: (lower edge, upper edge, limit)
+MASK = (
+    (0.96e9, 1.61e9, -75.3),
+    (1.61e9, 1.99e9, -53.3),
+    (1.99e9, 3.1e9, -51.3),
+    (3.1e9, 10.6e9, -41.3),
+    (10.6e9, math.inf, -51.3),
+)
+
+PULSE_KEYS = ("pulse_peak", "pulse_f0", "pulse_tau", "pulse_delay")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class SpectrumError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"spectrum: {text}", flush=True)
+
+
+def damped(time, amplitude, f0, tau, t0):
+    """Damped sinusoid that starts at t0 and is zero before it."""
+    delay = np.asarray(time, float) - t0
+    after = delay >= 0
+    out = np.zeros_like(delay)
+    out[after] = amplitude * np.exp(-delay[after] / tau) * np.sin(2 * np.pi * f0 * delay[after])
+    return out
+
+
+def damped_peak(amplitude, f0, tau):
+    """Largest |v| of the damped sinusoid, at tan(2 pi f0 t) = 2 pi f0 tau."""
+    omega = 2 * np.pi * f0
+    top = math.atan(omega * tau) / omega
+    return abs(amplitude) * math.exp(-top / tau) * math.sin(omega * top)
+
+
+def damped_spectrum(freq, f0, tau):
+    """Fourier transform of the unit damped sinusoid that starts at zero."""
+    omega = 2 * np.pi * f0
+    return omega / ((1 / tau + 2j * np.pi * freq) ** 2 + omega ** 2)
+
+
+def first_guess(time, volt):
+    """Starting values from the zero crossings and the first two extremes."""
+    peak = int(np.argmax(np.abs(volt)))
+    sign = np.sign(volt[peak])
+    after = volt[peak:] * sign
+    zero = np.flatnonzero(after[:-1] * after[1:] < 0)
+    if len(zero) < 3:
+        raise SpectrumError("the pulse does not ring through three zero crossings")
+    half_periods = np.diff(time[peak + zero[:3]])
+    f0 = 1 / (2 * np.mean(half_periods))
+
+    # decay from the peak to the next extreme of the same sign
+    second = np.max(after[zero[1]:zero[2] + 1])
+    ratio = volt[peak] * sign / max(second, 1e-6 * abs(volt[peak]))
+    tau = 1 / (f0 * math.log(max(ratio, 1.01)))
+
+    quarter = 0.25 / f0
+    t0 = time[peak] - quarter
+    amplitude = volt[peak] / math.exp(-quarter / tau)
+    return np.array([amplitude, f0, tau, t0])
+
+
+def fit_pulse(time, volt):
+    """Least-squares damped sinusoid on a uniform grid, with its quality figures."""
+    time, volt = pulse.check(np.asarray(time, float), np.asarray(volt, float))
+    grid, fine = pulse.resample(time, volt)
+    guess = first_guess(grid, fine)
+
+    # rescale so that every parameter is of order one
+    scale = np.array([abs(guess[0]), guess[1], guess[2], 1e-10])
+    origin = np.array([0, 0, 0, guess[3]])
+
+    def residual(x):
+        amplitude, f0, tau, t0 = origin + x * scale
+        return damped(grid, amplitude, f0, tau, t0) - fine
+
+    best = None
+    for shift in (-0.5, 0.0, 0.5):
+        start = (guess - origin) / scale
+        start[3] = shift
+        result = least_squares(residual, start, method="lm", x_scale=1.0)
+        if best is None or result.cost < best.cost:
+            best = result
+    amplitude, f0, tau, t0 = origin + best.x * scale
+    if not (f0 > 0 and tau > 0 and np.isfinite([amplitude, f0, tau, t0]).all()):
+        raise SpectrumError(f"the fit did not converge (f0 {f0:.4g} Hz, tau {tau:.4g} s)")
+
+    fitted = damped(grid, amplitude, f0, tau, t0)
+    measured_figures = pulse.metrics(grid, fine)
+    fitted_figures = pulse.metrics(grid, fitted)
+    return {
+        "amplitude": float(amplitude),
+        "f0": float(f0),
+        "tau": float(tau),
+        "t0": float(t0),
+        "residual": float(np.sum((fine - fitted) ** 2) / np.sum(fine ** 2)),
+        "energy_db": float(10 * np.log10(np.sum(fitted ** 2) / np.sum(fine ** 2))),
+        "grid": grid,
+        "volt": fine,
+        "measured": measured_figures,
+        "fitted": fitted_figures,
+    }
+
+
+def fit_error_db(fit, freq):
+    """Energy spectrum of the fitted pulse over that of the bench pulse, in dB."""
+    grid, volt = fit["grid"], fit["volt"]
+    measured = np.sum(volt * np.exp(-2j * np.pi * freq * (grid - fit["t0"]))) * pulse.STEP
+    fitted = fit["amplitude"] * damped_spectrum(freq, fit["f0"], fit["tau"])
+    return float(20 * np.log10(abs(fitted) / abs(measured)))
+
+
+def clk_edge(folder, vdd):
+    """The rising clk edge that the bench cut its pulse after, as post.py finds it."""
+    table = post.read_table(folder / "pulse_run.txt")
+    time, clk = post.column(table, "time"), post.column(table, "v(clk)")
+    falls = train.crossings(time, clk, 0.5 * vdd, rising=False)
+    if len(falls) == 0:
+        raise SpectrumError(f"{folder}: clk never falls")
+    rises = train.crossings(time, clk, 0.5 * vdd, rising=True)
+    rises = rises[rises > falls[0]]
+    if len(rises) == 0:
+        raise SpectrumError(f"{folder}: clk does not rise after its falling edge")
+    return float(rises[0])
+
+
+def corner_conditions(corner, limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry.get("name") == corner:
+            if "vdd" not in entry or "temp" not in entry:
+                raise SpectrumError(f"corner {corner} has no vdd or temp in {limits}")
+            return float(entry["vdd"]), float(entry["temp"])
+    raise SpectrumError(f"corner {corner} is not in {limits}")
+
+
+def run_folder(spec, corner, vdd, temp):
+    """The run folder of the corner at its own supply and temperature."""
+    if (spec / corner).is_dir():
+        return spec / corner
+    pattern = re.compile(re.escape(corner) + r"_temp_([-0-9.e+]+)_vdd_([-0-9.e+]+)$")
+    for folder in sorted(spec.glob(f"{corner}_temp_*")):
+        match = pattern.match(folder.name)
+        if match and float(match[1]) == temp and float(match[2]) == vdd:
+            return folder
+    raise SpectrumError(f"no run of {corner} at {vdd:g} V and {temp:g} C in {spec}")
+
+
+def run_bench(bench, corner, vdd, temp, out):
+    """Run one bench through signoff at the corner's own conditions only."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / f"{bench}.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+               "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
+    say(f"{corner}: {' '.join(command)}")
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = log.read_text().splitlines()[-5:]
+        raise SpectrumError(f"{bench} bench at {corner} exited with {done.returncode}; see {log}\n"
+                            + "\n".join(tail))
+    return run_folder(out / "spec" / bench, corner, vdd, temp)
+
+
+def read_params(path):
+    """Name and value pairs of a parameter file, in SI units."""
+    path = Path(path)
+    if not path.exists():
+        raise SpectrumError(f"{path} is missing")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        if not equals or not NAME.match(name):
+            raise SpectrumError(f"{path} line {number} is not 'name = value': {line.strip()[:40]}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise SpectrumError(f"{path} line {number}: {value[:40]} is not a number") from None
+        if not math.isfinite(number_value):
+            raise SpectrumError(f"{path} line {number}: {name} is not finite")
+        if name in params:
+            raise SpectrumError(f"{path} line {number}: {name} is given twice")
+        params[name] = number_value
+    if not params:
+        raise SpectrumError(f"{path} holds no parameters")
+    return params
+
+
+def write_params(path, params, header=()):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {line}" for line in header]
+    lines += [f"{name} = {value:.12g}" for name, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def merge_params(model, fitted):
+    clash = sorted(set(model) & set(fitted))
+    if clash:
+        raise SpectrumError(f"the model bench already sets {', '.join(clash)}")
+    return {**model, **fitted}
+
+
+def read_pulses(path, expected=None):
+    """Rows of index, t0, amplitude, f0 and tau from the model's pulses.txt."""
+    path = Path(path)
+    if not path.exists():
+        raise SpectrumError(f"{path} is missing; the model did not write it")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 5:
+            raise SpectrumError(f"{path} line {number} has {len(words)} columns, not 5")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SpectrumError(f"{path} line {number} is not numeric: {line.strip()[:40]}") from None
+    table = np.array(rows).reshape(-1, 5)
+    check_pulses(table, str(path))
+    if expected is not None and len(table) != expected:
+        raise SpectrumError(f"{path} holds {len(table)} pulses, not {expected}")
+    return table
+
+
+def check_pulses(table, where="pulses"):
+    if len(table) < 2:
+        raise SpectrumError(f"{where} holds {len(table)} pulses, at least 2 needed")
+    if not np.all(np.isfinite(table)):
+        raise SpectrumError(f"{where} holds NaN or infinite values")
+    if np.any(np.diff(table[:, 1]) <= 0):
+        raise SpectrumError(f"{where}: the start times do not increase")
+    if np.any(table[:, 3] <= 0) or np.any(table[:, 4] <= 0):
+        raise SpectrumError(f"{where}: f0 and tau must be positive")
+    if np.all(table[:, 2] == 0):
+        raise SpectrumError(f"{where}: every amplitude is zero")
+
+
+def psd(table, low=LOW, high=HIGH, width=BIN, load=LOAD, tail=TAIL):
+    """One-sided average PSD of the train in W/Hz, as the mean of each bin.
+
+    The transform is exact: every pulse's closed-form spectrum times its delay phase,
+    sampled at width/K with K at least the train's duration times the bin width, so the
+    sample spacing never exceeds 1/T and the samples of |V|^2 hold the whole energy.
+    """
+    table = np.asarray(table, float)
+    check_pulses(table)
+    start = table[:, 1] - table[0, 1]
+    duration = start[-1] + tail
+    per_bin = math.ceil(duration * width)
+    step = width / per_bin
+    first, last = math.floor(low / width + 1e-9), math.ceil(high / width - 1e-9)
+    edges = np.arange(first, last) * width
+    offsets = np.arange(per_bin) * step
+    freq = edges[:, None] + offsets[None, :]
+
+    # sum the pulses of each shape with a matrix product
+    # Phase = bin edge phase times offset phase, so exp is taken on (bins + K) x pulses only.
+    voltage = np.zeros(freq.shape, complex)
+    shapes, group = np.unique(table[:, 3:5], axis=0, return_inverse=True)
+    group = np.asarray(group).ravel()
+    for number, (f0, tau) in enumerate(shapes):
+        members = group == number
+        delay = start[members]
+        edge_phase = np.exp(-2j * np.pi * np.mod(np.outer(edges, delay), 1.0)) * table[members, 2]
+        offset_phase = np.exp(-2j * np.pi * np.mod(np.outer(delay, offsets), 1.0))
+        voltage += damped_spectrum(freq, f0, tau) * (edge_phase @ offset_phase)
+
+    density = 2 * np.abs(voltage) ** 2 / (load * duration)
+    return edges, density.mean(axis=1), {"duration": duration, "per_bin": per_bin, "step": step,
+                                          "shapes": len(shapes)}
+
+
+def dbm_per_mhz(density):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.asarray(density) * 1e6 * 1e3)
+
+
+def mask(freq):
+    """Limit of each frequency in dBm/MHz, NaN below 0.96 GHz."""
+    freq = np.asarray(freq, float)
+    limit = np.full(freq.shape, np.nan)
+    for low, high, level in MASK:
+        limit[(freq >= low) & (freq < high)] = level
+    return limit
+
+
+def margins(edges, level, width=BIN):
+    """Smallest margin in every band, for bins that lie wholly inside one band."""
+    found = []
+    for low, high, limit in MASK:
+        inside = (edges >= low) & (edges + width <= high)
+        if not np.any(inside):
+            continue
+        worst = int(np.argmax(level[inside]))
+        found.append({
+            "band": (low, high),
+            "limit": limit,
+            "margin": float(limit - level[inside][worst]),
+            "freq": float(edges[inside][worst] + width / 2),
+        })
+    if not found:
+        raise SpectrumError("no bin lies inside the mask")
+    return found
+
+
+def band_name(band):
+    low, high = band
+    return f"{low / 1e9:g} to {high / 1e9:g} GHz" if math.isfinite(high) else f"above {low / 1e9:g} GHz"
+
+
+def fit_corner(corner, bench=True):
+    """Pulse bench run at the corner's own conditions, fitted and turned into parameters."""
+    vdd, temp = corner_conditions(corner)
+    out = BUILD / corner / "pulse_bench"
+    if bench:
+        folder = run_bench("pulse", corner, vdd, temp, out)
+    else:
+        folder = run_folder(out / "spec" / "pulse", corner, vdd, temp)
+    time, volt = pulse.load(folder / "pulse.txt")
+    edge = clk_edge(folder, vdd)
+    if abs(time[0] + EDGE_BEFORE - edge) > EDGE_BEFORE:
+        raise SpectrumError(f"{folder}: pulse.txt does not start 0.2 ns before the clk edge")
+    fit = fit_pulse(time, volt)
+    fit["params"] = {
+        "pulse_peak": damped_peak(fit["amplitude"], fit["f0"], fit["tau"]),
+        "pulse_f0": fit["f0"],
+        "pulse_tau": fit["tau"],
+        "pulse_delay": fit["t0"] - edge,
+    }
+    fit["folder"] = folder
+    fit["edge_offset"] = time[0] + EDGE_BEFORE - edge
+    return fit
+
+
+def print_fit(corner, fit):
+    params, measured, fitted = fit["params"], fit["measured"], fit["fitted"]
+    say(f"{corner}: pulse from {fit['folder'].relative_to(ROOT)}")
+    say(f"{corner}: fit A = {fit['amplitude'] * 1e3:.2f} mV, f0 = {params['pulse_f0'] / 1e9:.3f} GHz, "
+        f"tau = {params['pulse_tau'] * 1e12:.1f} ps, delay = {params['pulse_delay'] * 1e12:.1f} ps, "
+        f"peak = {params['pulse_peak'] * 1e3:.2f} mV")
+    say(f"{corner}: fit residual {fit['residual'] * 100:.2f} % of the pulse energy; "
+        f"FWHM {fitted['fwhm_ps']:.1f} ps fitted, {measured['fwhm_ps']:.1f} ps measured; "
+        f"peak {fitted['peak_mv']:.1f} mV fitted, {measured['peak_mv']:.1f} mV measured; "
+        f"energy {fit['energy_db']:+.2f} dB")
+    errors = ", ".join(f"{fit_error_db(fit, freq):+.2f} dB at {freq / 1e9:g} GHz" for freq in CHECKS)
+    say(f"{corner}: fitted over bench pulse spectrum {errors}")
+
+
+def model_corner(corner, fit, count, bench=True):
+    """Model bench, merged parameters and a long run of the model."""
+    vdd, temp = corner_conditions(corner)
+    out = BUILD / corner / "model_bench"
+    if bench:
+        folder = run_bench("model", corner, vdd, temp, out)
+    else:
+        folder = run_folder(out / "spec" / "model", corner, vdd, temp)
+    params = merge_params(read_params(folder / "model_params.txt"), fit["params"])
+    merged = BUILD / corner / "params.txt"
+    write_params(merged, params, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
+
+    # run the model
+    train_folder = BUILD / corner / "train"
+    command = [sys.executable, "-m", "catapulse.model", "run", str(merged),
+               "--pulses", str(count), "--out", str(train_folder)]
+    say(f"{corner}: {' '.join(command[1:])}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SpectrumError(f"the model at {corner} exited with {done.returncode}: "
+                            + (done.stderr.strip().splitlines() or ["no message"])[-1])
+    return read_pulses(train_folder / "pulses.txt", expected=count)
+
+
+def analyse(corner, table, fit):
+    began = clock.monotonic()
+    edges, density, details = psd(table)
+    level = dbm_per_mhz(density)
+    found = margins(edges, level)
+    worst = min(found, key=lambda entry: entry["margin"])
+    top = int(np.argmax(level))
+    rate = (len(table) - 1) / (table[-1, 1] - table[0, 1])
+    np.savetxt(BUILD / corner / "psd.txt", np.column_stack((edges / 1e6, level)), fmt="%.6f",
+               header="bin lower edge (MHz), average PSD (dBm/MHz)")
+    say(f"{corner}: {len(table)} pulses at {rate / 1e6:.4f} MHz over {details['duration'] * 1e3:.4f} ms, "
+        f"{details['per_bin']} samples per 1 MHz bin, {clock.monotonic() - began:.1f} s")
+    say(f"{corner}: model A = {np.median(table[:, 2]) * 1e3:.2f} mV, f0 = {np.median(table[:, 3]) / 1e9:.3f} GHz, "
+        f"tau = {np.median(table[:, 4]) * 1e12:.1f} ps (medians)")
+    say(f"{corner}: peak PSD {level[top]:.2f} dBm/MHz at {(edges[top] + BIN / 2) / 1e9:.4f} GHz")
+    # compare the fitted pulse with the bench pulse where each band is closest
+    for entry in found:
+        error = fit_error_db(fit, entry["freq"])
+        say(f"{corner}:   {band_name(entry['band']):>18}  limit {entry['limit']:6.1f}  "
+            f"margin {entry['margin']:6.2f} dB at {entry['freq'] / 1e9:.4f} GHz  "
+            f"(fit over bench pulse {error:+.2f} dB)")
+    say(f"{corner}: smallest margin {worst['margin']:.2f} dB in {band_name(worst['band'])} "
+        f"at {worst['freq'] / 1e9:.4f} GHz, {'met' if worst['margin'] >= 0 else 'MISSED'}")
+    return {"edges": edges, "level": level, "worst": worst, "rate": rate}
+
+
+def run_label():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SpectrumError("git rev-parse failed, so the plot cannot name its run")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    commit = head.stdout.strip() + (" with local changes" if dirty else "")
+    return f"make spectrum, {clock.strftime('%Y-%m-%d')}, commit {commit}"
+
+
+def plot(results, label, count, path=DOC / "spectrum.png"):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner, result in results.items():
+        axis.plot((result["edges"] + BIN / 2) / 1e9, result["level"], linewidth=0.4,
+                  label=f"{corner}, margin {result['worst']['margin']:.1f} dB")
+
+    # draw the mask
+    steps = [(LOW, MASK[0][2])]
+    for low, high, level in MASK:
+        steps += [(low, level), (min(high, HIGH), level)]
+    axis.plot([f / 1e9 for f, _ in steps], [level for _, level in steps], color="black",
+              linewidth=1.2, label="FCC indoor mask")
+
+    axis.set_xlim(0, HIGH / 1e9)
+    axis.set_ylim(-110, -30)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("average PSD (dBm/MHz)")
+    axis.set_title(f"{count} pulses, 1 MHz bins, 50 ohm load as 0 dBi\n{label}", fontsize=9)
+    axis.legend(fontsize=7, loc="lower center")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    say(f"{path.relative_to(ROOT)} written")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m catapulse.spectrum")
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--pulses", type=int, default=PULSES)
+    parser.add_argument("--fit-only", action="store_true", help="stop after the pulse fits")
+    parser.add_argument("--reuse", action="store_true", help="take the bench runs already in build/spectrum")
+    parser.add_argument("--no-plot", action="store_true")
+    args = parser.parse_args(argv)
+    if args.pulses < 1000 and not args.fit_only:
+        print("spectrum: at least 1000 pulses are needed", file=sys.stderr)
+        return 2
+
+    results = {}
+    try:
+        label = run_label()
+        say(label)
+        for corner in args.corners:
+            fit = fit_corner(corner, bench=not args.reuse)
+            print_fit(corner, fit)
+            if args.fit_only:
+                continue
+            table = model_corner(corner, fit, args.pulses, bench=not args.reuse)
+            results[corner] = analyse(corner, table, fit)
+    except (SpectrumError, post.PostError, pulse.PulseError, train.TrainError, OSError) as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    if args.fit_only:
+        say("fits only, no spectrum was computed")
+        return 0
+    if not args.no_plot:
+        plot(results, label, args.pulses)
+    missed = [corner for corner, result in results.items() if result["worst"]["margin"] < 0]
+    if missed:
+        say(f"the mask is missed at {', '.join(missed)}")
+        return 1
+    say(f"the mask is met at {', '.join(results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+"""Long-train spectrum on trains of known power and lines."""
+
+import math
+
+import numpy as np
+import pytest
+
+from catapulse import spectrum
+
+AMPLITUDE = -0.23
+F0 = 6.24e9
+TAU = 177e-12
+
+
+def periodic_train(count, rate, amplitude=AMPLITUDE, f0=F0, tau=TAU, jitter=0.0, seed=1):
+    rng = np.random.default_rng(seed)
+    start = 2e-6 + np.arange(count) / rate + jitter * rng.standard_normal(count)
+    return np.column_stack((np.arange(count), start, np.full(count, amplitude),
+                            np.full(count, f0), np.full(count, tau)))
+
+
+def write_pulses(path, table):
+    path.write_text("".join(f"{int(row[0])} {row[1]:.15e} {row[2]:.9g} {row[3]:.9g} {row[4]:.9g}\n"
+                            for row in table))
+
+
+def train_energy(table, step=0.05e-12, span=5e-9):
+    """Energy of the train in V^2 s, integrated numerically pulse by pulse."""
+    local = np.arange(0, span, step)
+    total = 0.0
+    for _, _, amplitude, f0, tau in table:
+        volt = spectrum.damped(local, amplitude, f0, tau, 0.0)
+        total += np.trapezoid(volt ** 2, local)
+    return total
+
+
+# Fit of a damped sinusoid sampled on an uneven grid, as ngspice writes it
+def test_fit_recovers_parameters():
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(0.5e-12, 3e-12, 1800))
+    volt = spectrum.damped(time, AMPLITUDE, F0, TAU, 0.5e-9)
+    fit = spectrum.fit_pulse(time, volt)
+    print(f"fit: A {fit['amplitude']:.5f} V, f0 {fit['f0']:.5g} Hz, tau {fit['tau']:.4g} s")
+    assert fit["amplitude"] == pytest.approx(AMPLITUDE, rel=5e-3)
+    assert fit["f0"] == pytest.approx(F0, rel=1e-3)
+    assert fit["tau"] == pytest.approx(TAU, rel=5e-3)
+    assert fit["t0"] == pytest.approx(0.5e-9, abs=1e-12)
+    assert fit["residual"] < 1e-4
+
+
+def test_fit_rejects_a_flat_pulse():
+    time = np.linspace(0, 3e-9, 500)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.fit_pulse(time, 1e-3 * np.exp(-time / 1e-9))
+
+
+def test_peak_in_closed_form():
+    time = np.arange(0, 2e-9, 0.01e-12)
+    numeric = np.max(np.abs(spectrum.damped(time, AMPLITUDE, F0, TAU, 0.0)))
+    assert spectrum.damped_peak(AMPLITUDE, F0, TAU) == pytest.approx(numeric, rel=1e-6)
+
+
+@pytest.mark.parametrize("freq", [1e9, 3.1e9, 6.24e9, 10.6e9])
+def test_transform_in_closed_form(freq):
+    time = np.arange(0, 6e-9, 0.02e-12)
+    volt = spectrum.damped(time, 1.0, F0, TAU, 0.0)
+    numeric = np.trapezoid(volt * np.exp(-2j * np.pi * freq * time), time)
+    assert spectrum.damped_spectrum(freq, F0, TAU) == pytest.approx(numeric, rel=1e-4)
+
+
+# Parseval: the PSD over all frequencies holds the train's mean power
+def test_total_power_matches_time_domain():
+    table = periodic_train(30, 0.95e6, jitter=2e-9)
+    table[::2, 2] *= 0.8
+    table[1::3, 3] *= 1.05
+    table[::2, 4] *= 1.1
+    edges, density, details = spectrum.psd(table, low=0, high=40e9)
+    from_psd = np.sum(density) * spectrum.BIN
+    from_time = train_energy(table) / (spectrum.LOAD * details["duration"])
+    print(f"power: {from_psd:.6g} W from the PSD, {from_time:.6g} W in time, {details['shapes']} shapes")
+    assert details["shapes"] == 4
+    assert from_psd == pytest.approx(from_time, rel=0.01)
+
+
+# A line alone in its bin carries the Fourier series power of the periodic train
+def test_single_line_power_and_place():
+    rate = 2.3e6
+    table = periodic_train(400, rate)
+    harmonic = next(k for k in range(2600, 2700) if 0.4 <= (k * rate / 1e6) % 1 <= 0.6)
+    line = harmonic * rate
+    edges, density, _ = spectrum.psd(table, low=line - 5e6, high=line + 5e6)
+    level = spectrum.dbm_per_mhz(density)
+    home = int(np.flatnonzero((edges <= line) & (edges + spectrum.BIN > line))[0])
+    coefficient = rate * AMPLITUDE * spectrum.damped_spectrum(line, F0, TAU)
+    expected = 10 * np.log10(2 * abs(coefficient) ** 2 / spectrum.LOAD * 1e3)
+    print(f"line: {line / 1e9:.6f} GHz, {level[home]:.3f} dBm/MHz, expected {expected:.3f}")
+    assert int(np.argmax(level)) == home
+    assert level[home] == pytest.approx(expected, abs=0.1)
+    empty = [k for k in range(len(edges)) if not np.any(
+        (np.arange(harmonic - 5, harmonic + 6) * rate >= edges[k])
+        & (np.arange(harmonic - 5, harmonic + 6) * rate < edges[k] + spectrum.BIN))]
+    assert empty
+    assert np.all(level[empty] < expected - 20)
+
+
+# A train near 0.95 MHz with bins of one and two lines
+def test_bins_hold_one_or_two_lines():
+    rate = 0.95e6
+    table = periodic_train(300, rate)
+    edges, density, _ = spectrum.psd(table, low=5.9e9, high=5.95e9)
+    level = spectrum.dbm_per_mhz(density)
+    lines = np.array([np.sum((np.arange(6000, 6300) * rate >= low)
+                             & (np.arange(6000, 6300) * rate < low + spectrum.BIN)) for low in edges])
+    assert set(lines) == {1, 2}
+    two, one = level[lines == 2].mean(), level[lines == 1].mean()
+    print(f"bins: {one:.2f} dBm/MHz with one line, {two:.2f} with two")
+    assert two - one == pytest.approx(10 * math.log10(2), abs=0.3)
+
+
+def test_mask_levels():
+    freq = np.array([0.5e9, 0.96e9, 1.6e9, 1.61e9, 1.99e9, 3.0999e9, 3.1e9, 10.599e9, 10.6e9, 12e9])
+    limit = spectrum.mask(freq)
+    assert np.isnan(limit[0])
+    assert list(limit[1:]) == [-75.3, -75.3, -53.3, -51.3, -51.3, -41.3, -41.3, -51.3, -51.3]
+
+
+def test_margins_per_band():
+    edges = np.arange(960, 12000) * 1e6
+    level = np.full(edges.shape, -90.0)
+    level[edges == 1609e6] = -76.3
+    level[edges == 6000e6] = -40.0
+    found = {entry["band"][0]: entry for entry in spectrum.margins(edges, level)}
+    assert found[0.96e9]["margin"] == pytest.approx(1.0)
+    assert found[0.96e9]["freq"] == pytest.approx(1609.5e6)
+    assert found[3.1e9]["margin"] == pytest.approx(-1.3)
+    assert found[10.6e9]["margin"] == pytest.approx(38.7)
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text("# oscillator\n\ni_ref = 1.5e-6   # bias\nc_t = 2e-12\n")
+    params = spectrum.read_params(path)
+    assert params == {"i_ref": 1.5e-6, "c_t": 2e-12}
+    merged = spectrum.merge_params(params, {"pulse_peak": 0.18, "pulse_f0": 6.2e9})
+    spectrum.write_params(tmp_path / "merged.txt", merged, ["merged"])
+    assert spectrum.read_params(tmp_path / "merged.txt") == merged
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.merge_params(merged, {"pulse_f0": 6e9})
+
+
+@pytest.mark.parametrize("text", ["i_ref 1.5e-6\n", "i_ref = fast\n", "i_ref = 1\ni_ref = 2\n",
+                                  "2x = 1\n", "i_ref = nan\n", "# nothing\n"])
+def test_params_reject_garbled(tmp_path, text):
+    path = tmp_path / "model_params.txt"
+    path.write_text(text)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.read_params(path)
+
+
+def test_pulses_file(tmp_path):
+    table = periodic_train(20, 0.95e6)
+    path = tmp_path / "pulses.txt"
+    write_pulses(path, table)
+    assert np.allclose(spectrum.read_pulses(path, expected=20), table, rtol=1e-12)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.read_pulses(path, expected=1000)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.read_pulses(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("line", ["3 4.2e-6 -0.2 6e9\n", "3 4.2e-6 -0.2 6e9 x\n",
+                                  "3 1e-6 -0.2 6e9 1.7e-10\n", "3 4.2e-6 -0.2 -6e9 1.7e-10\n"])
+def test_pulses_reject_garbled(tmp_path, line):
+    path = tmp_path / "pulses.txt"
+    write_pulses(path, periodic_train(3, 0.95e6))
+    path.write_text(path.read_text() + line)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.read_pulses(path)
+
+
+def test_run_folder(tmp_path):
+    (tmp_path / "tt_temp_-40.0_vdd_1.08").mkdir()
+    (tmp_path / "tt_temp_27.0_vdd_1.2").mkdir()
+    assert spectrum.run_folder(tmp_path, "tt", 1.2, 27.0).name == "tt_temp_27.0_vdd_1.2"
+    (tmp_path / "tt").mkdir()
+    assert spectrum.run_folder(tmp_path, "tt", 1.2, 27.0).name == "tt"
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.run_folder(tmp_path, "slow_mixed", 1.08, 85.0)
+
+
+def test_corner_conditions():
+    assert spectrum.corner_conditions("tt") == (1.2, 27.0)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.corner_conditions("no_such_corner")
+
+
+# A train from a pulses file, through the figures a corner prints
+def test_analyse_train_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spectrum, "BUILD", tmp_path)
+    (tmp_path / "tt").mkdir()
+    time = np.arange(0, 3.2e-9, 1e-12)
+    fit = spectrum.fit_pulse(time, spectrum.damped(time, AMPLITUDE, F0, TAU, 0.5e-9))
+    write_pulses(tmp_path / "pulses.txt", periodic_train(1000, 0.95e6, jitter=1e-9))
+    table = spectrum.read_pulses(tmp_path / "pulses.txt", expected=1000)
+    result = spectrum.analyse("tt", table, fit)
+    printed = capsys.readouterr().out
+    assert result["rate"] == pytest.approx(0.95e6, rel=1e-4)
+    assert "smallest margin" in printed and "+0.00 dB" in printed
+    assert (tmp_path / "tt" / "psd.txt").exists()
+    assert 5.5e9 < result["edges"][np.argmax(result["level"])] < 7e9
+    assert result["worst"]["margin"] > 0
+
+
+def test_missing_runs_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(spectrum, "BUILD", tmp_path)
+    assert spectrum.main(["--reuse", "--fit-only", "tt"]) == 1
+    assert spectrum.main(["--reuse", "no_such_corner"]) == 1
+    assert spectrum.main(["--pulses", "10", "tt"]) == 2
