@@ -233,10 +233,12 @@ def write_params(path, params, header=()):
 
 
 def merge_params(model, fitted):
-    clash = sorted(set(model) & set(fitted))
-    if clash:
-        raise SpectrumError(f"the model bench already sets {', '.join(clash)}")
-    return {**model, **fitted}
+    """Model bench parameters with the pulse set from the pulse bench fit, and what it replaced."""
+    missing = [name for name in PULSE_KEYS if name not in fitted]
+    if missing:
+        raise SpectrumError(f"the fit gives no {', '.join(missing)}")
+    replaced = {name: (model[name], fitted[name]) for name in PULSE_KEYS if name in model}
+    return {**model, **fitted}, replaced
 
 
 def read_pulses(path, expected=None):
@@ -394,7 +396,9 @@ def model_corner(corner, fit, count, bench=True):
         folder = run_bench("model", corner, vdd, temp, out)
     else:
         folder = run_folder(out / "spec" / "model", corner, vdd, temp)
-    params = merge_params(read_params(folder / "model_params.txt"), fit["params"])
+    params, replaced = merge_params(read_params(folder / "model_params.txt"), fit["params"])
+    for name, (before, after) in replaced.items():
+        say(f"{corner}: {name} {after:.5g} from the pulse bench in place of {before:.5g} from the model bench")
     merged = BUILD / corner / "params.txt"
     write_params(merged, params, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it. Rows on the drawn core and the model are named where the part that covers a finding is not built yet (see signoff/pending).
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reading and hand calculation against
    * - 4
      - A model built on the drawn C_t misses the rate by 5 to 14 % because the node also carries gates, drains, wire load and the corner's MIM scaling.
      - serious
-     - C_t is taken as the charge between V_L and V_H in a block run with the loop held open, at the same corner.
-     - model_rate (model not built yet)
+     - C_t is taken as the charge between V_L and V_H in a block run with the loop held open, at the same corner, and the Schmitt and driver delays from ramps at the oscillator's own slopes. The model bench measured 3.35 to 4.09 pF against the drawn 3.68 pF, and the delays were 63 to 101 ns, about 7 % of each half period.
+     - model_rate (model bench, at most 0.66 % at every corner)
    * - 5
      - A start-up time counted from the start of a 10 us supply ramp fails by construction at -40 C.
      - serious

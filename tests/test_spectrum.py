@@ -141,11 +141,15 @@ def test_params_round_trip(tmp_path):
     path.write_text("# oscillator\n\ni_ref = 1.5e-6   # bias\nc_t = 2e-12\n")
     params = spectrum.read_params(path)
     assert params == {"i_ref": 1.5e-6, "c_t": 2e-12}
-    merged = spectrum.merge_params(params, {"pulse_peak": 0.18, "pulse_f0": 6.2e9})
+    fitted = {"pulse_peak": 0.18, "pulse_f0": 6.2e9, "pulse_tau": 1.8e-10, "pulse_delay": 3e-10}
+    merged, replaced = spectrum.merge_params(params, fitted)
+    assert not replaced
     spectrum.write_params(tmp_path / "merged.txt", merged, ["merged"])
     assert spectrum.read_params(tmp_path / "merged.txt") == merged
+    again, replaced = spectrum.merge_params(merged, {**fitted, "pulse_f0": 6e9})
+    assert again["pulse_f0"] == 6e9 and replaced["pulse_f0"] == (6.2e9, 6e9)
     with pytest.raises(spectrum.SpectrumError):
-        spectrum.merge_params(merged, {"pulse_f0": 6e9})
+        spectrum.merge_params(params, {"pulse_f0": 6e9})
 
 
 @pytest.mark.parametrize("text", ["i_ref 1.5e-6\n", "i_ref = fast\n", "i_ref = 1\ni_ref = 2\n",
