@@ -75,6 +75,7 @@ You need these on the machine:
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list;
 - Python 3.11 with the packages of requirements.txt (numpy, scipy, matplotlib, pygmid, pytest), which `make` installs;
 - KLayout 0.30 or later on the PATH as `klayout`, which draws pulse_core with the kit's PCells;
+- Icarus Verilog 12 or later (`iverilog` and `vvp`), which runs the SystemVerilog model;
 - GNU make and patch.
 
 ## Use
@@ -86,7 +87,7 @@ Two commands do all the set-up on a fresh machine:
 | `make` | builds the sizing tables, draws pulse_core and runs the whole transmitter (bench tx) at tt on its extracted netlist, printing its figures |
 | `make test` | runs the Python tests, draws pulse_core and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one corner, `make layout` writes build/gds/pulse_core.gds and prints the emitter-path resistance, and `make plots` redraws the plots in doc/. signoff/pulse_core.toml signs off the drawn core alone: DRC, LVS and the core bench on its extracted netlist, and the planted layout fault. `make crossings` runs every block's shortest bench at the crossing corners of benches/crossings.toml. The sizing tables (gm/ID, current density and intrinsic gain of sg13_lv_nmos and sg13_lv_pmos, npn13G2 Ic, gm, fT and Vbe, inverter delay against fan-out) are written to build/tables by `make tables`.
+While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one corner, `make layout` writes build/gds/pulse_core.gds and prints the emitter-path resistance, and `make plots` redraws the plots in doc/. signoff/pulse_core.toml signs off the drawn core alone: DRC, LVS and the core bench on its extracted netlist, and the planted layout fault. `make crossings` runs every block's shortest bench at the crossing corners of benches/crossings.toml. The model bench (`make bench BENCH=model CORNER=fast_hot`) measures the oscillator's parameters from block runs at the corner, runs the SystemVerilog model in Icarus and prints its rate against the transistors'. `make spectrum` runs the model for 1,000 pulses at tt, slow_mixed and fast_mixed and compares the spectrum at the load with the FCC indoor UWB mask. The sizing tables (gm/ID, current density and intrinsic gain of sg13_lv_nmos and sg13_lv_pmos, npn13G2 Ic, gm, fT and Vbe, inverter delay against fan-out) are written to build/tables by `make tables`.
 
 ## Layout of the project
 
@@ -94,7 +95,8 @@ While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one c
 |---|---|
 | circuits/ | one subcircuit a file; catapulse.spice only wires the blocks |
 | benches/ | ngspice decks and the external network |
-| catapulse/ | Python: sizing tables, pulse and train metrics, post scripts |
+| catapulse/ | Python: sizing tables, pulse and train metrics, post scripts, the model bench and the spectrum |
+| model/ | the real-number SystemVerilog model and its testbench |
 | layout/ | the KLayout script that draws pulse_core, and its plot |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for planted bugs |
