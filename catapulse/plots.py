@@ -67,7 +67,7 @@ def keep(bench):
     return 0
 
 
-def find_run(bench, corner, temp=None, vdd=None):
+def find_run(bench, corner, temp=None, vdd=None, sweep=None):
     """Newest run folder of a bench at one corner and, where given, temperature and supply."""
     conditions = corner_conditions()
     own_temp, own_vdd = conditions[corner]
@@ -86,6 +86,8 @@ def find_run(bench, corner, temp=None, vdd=None):
             at += f" --at temp={temp:g}"
         if vdd is not None:
             at += f" --at vdd={vdd:g}"
+        if sweep is not None:
+            at = f" {sweep}"
         raise MissingRun(f"no {bench} run at {corner}, {wanted[1]:g} C, {wanted[2]:g} V; run "
                          f"'signoff sim {CONFIG} {bench} --corner {corner}{at}' and then "
                          f"'python3 -m catapulse.plots keep {bench}'")
@@ -177,7 +179,7 @@ def rate_curves():
     for vdd in (1.08, 1.2, 1.32):
         rates = []
         for temp in temps:
-            folder = find_run("osc", "tt", temp, vdd)
+            folder = find_run("osc", "tt", temp, vdd, "--at temp=-40,27,85 --at vdd=1.08,1.2,1.32")
             figures = printed(folder)
             if "rate_mhz" not in figures:
                 raise MissingRun(f"{folder.relative_to(ROOT)} printed no rate_mhz")
@@ -199,7 +201,7 @@ def power_curve():
     supplies = (1.08, 1.2, 1.32)
     powers, rates, folders = [], [], []
     for vdd in supplies:
-        folder = find_run("tx", "tt", None, vdd)
+        folder = find_run("tx", "tt", None, vdd, "--at vdd=1.08,1.2,1.32")
         figures = printed(folder)
         if "power_uw" not in figures:
             raise MissingRun(f"{folder.relative_to(ROOT)} printed no power_uw")

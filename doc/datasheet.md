@@ -1,0 +1,181 @@
+# Catapulse datasheet
+
+Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2. It sends a train of pulses with an envelope width of 150 to 180 ps at about 0.95 MHz into a 50 ohm antenna, with most of each pulse's energy between 3.1 and 10.6 GHz. It runs from a single 1.08 to 1.32 V supply, draws about 14 uW at the typical corner and about 7 nA in power-down, and needs an external LC tank and a DC block on its output.
+
+An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger sets the rate. Every rising clock edge is sharpened by a tapered inverter chain and differentiated by a MIM capacitor into a short positive spike on the base of a degenerated npn13G2. The collector current rings the external tank, which drives the antenna. The last inverter of pulse_core runs from a rail regulated from the reference, so the pulse does not follow the supply. Falling clock edges are clamped and send no pulse.
+
+```
+            +-----------+ vbp,vbn +------------+ clk  +------------+ edge  +-----------------------------+ out
+ pd ---+--->| ptat_ref  |-------->| relax_osc  |----->| edge_chain |------>| pulse_core                  |-----+---- L_tank (Q=10) --- vdd
+       |    +-----------+         +------------+      +------------+       |  3 inverters, C_d + R_d,    |     +---- C_tank --- 0
+       +------------------------------^   pd, vbp ---------------------->|  bypassed pre-bias, clamp,  |     +---- C_blk -- 50 ohm -- 0
+                                                                           |  degenerated npn13G2, decap |
+                                                                           +-----------------------------+
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V, shared by every block |
+| vss | ground | common ground of all blocks |
+| pd | input | power-down, active high, CMOS level from vdd |
+| out | output | open collector of the impulse stage, to the external tank and DC block |
+
+The macro has no clocked logic and no configuration. The pulse rate is fixed by the oscillator and is not trimmed.
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply vdd | 1.08 | 1.32 | V |
+| temperature | -40 | 85 | C |
+| pd high level | vdd | vdd | V |
+| pd low level | 0 | 0 | V |
+
+Every bench drives pd from a 1 kohm source with 1 ns edges and feeds vdd through 1 ohm from the supply source. pd has therefore been simulated only at the rails. Every figure in this datasheet was made with the external network of the next section.
+
+## External network
+
+You must place the tank, the DC block and the antenna outside the macro. The network in every bench is the following.
+
+| part | between | value | note |
+|---|---|---|---|
+| L_tank | vdd and out | 0.35 nH | coil Q of 10 at f0, a series resistance of 1.43 ohm |
+| C_tank | out and ground | 1.65 pF | total, including the pad, the ESD devices and the board trace |
+| C_blk | out and antenna | 10 pF | DC block |
+| antenna | C_blk and ground | 50 ohm | |
+
+The tank sets the centre frequency and the loaded Q of the pulse. With C_tank counting everything outside the macro on out,
+
+    f0  = 1 / (2 pi sqrt(L_tank C_tank))          6.6 GHz
+    Z0  = sqrt(L_tank / C_tank)                   14.6 ohm
+    R_s = 2 pi f0 L_tank / Q_coil                 1.43 ohm
+    Q_L = 1 / (Z0 / R_ant + 1 / Q_coil)           2.6
+
+where R_ant is the 50 ohm antenna. The impulse stage's collector and the core's wiring add a little capacitance to out, which the extracted core carries and which lowers f0 slightly below the value above.
+
+To choose your own network, start from f0 near 6.5 GHz, close to the middle of the 3.1 to 10.6 GHz band, and keep Q_L between about 2.5 and 4. A higher Q_L narrows the spectrum and stretches the envelope, and a lower one spreads the energy past the band edges. For a given f0, a smaller C_tank raises Z0, so the same collector charge gives a larger voltage at the load and a lower Q_L. Note that your pad and ESD capacitance is part of C_tank, so a pad ring with 0.5 pF leaves 1.15 pF for the capacitor that you place. The coil Q matters less than the antenna, since the coil's parallel loss (Q_coil Z0, about 146 ohm) sits beside 50 ohm. C_blk only has to pass the band, so choose it with a reactance well below R_ant at 3.1 GHz (10 pF gives 5.1 ohm).
+
+The collector rings around vdd. It first drops by the peak and then rises above vdd by about exp(-pi / (2 Q_L)) of the swing, about 0.55 at Q_L = 2.6. The collector must stay under the 1.6 V vce_max of the npn13G2, so a network that raises the peak or Q_L must be verified at 1.32 V. If you change any part, edit benches/antenna_lc.spice and rerun `signoff run signoff/catapulse.toml`, because every row of the table below depends on the network.
+
+## Electrical characteristics
+
+A row held at the supply and temperature limits gives the spread of the tt corner over those limits as its typical value. The run and netlist column names the bench that made each figure and whether pulse_core in that run was the netlist extracted from its layout (extracted core) or the schematic. ptat_ref, relax_osc and edge_chain are always schematics with estimated wire loads. A row without a limit is printed for information and gates nothing. The table is generated from the sign-off run's report by `python3 -m catapulse.datasheet`, which refuses a run whose inputs differ from the commit that it names.
+
+<!-- begin electrical characteristics: generated by `python3 -m catapulse.datasheet` from build/signoff/catapulse/report.json and build/signoff/catapulse/spec/values.csv; do not edit by hand -->
+
+Every figure below comes from `signoff run signoff/catapulse.toml` at commit 234e6f2 on 2026-12-22, whose verdict was SIGNOFF OPEN. Min and max span the five corners and, where the conditions say so, both supply limits and both temperature limits of each corner. The typical column is the tt corner.
+
+| corner | process | supply | temperature | resistors | MIM | HBT |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typ | typ | typ |
+| slow_cold | ss | 1.08 V | -40 C | wcs | wcs | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs | bcs | bcs |
+| slow_mixed | ss | 1.08 V | 85 C | wcs | bcs | wcs |
+| fast_mixed | ff | 1.32 V | -40 C | bcs | wcs | bcs |
+
+| characteristic | conditions | min | typ | max | unit | limit | status | run and netlist |
+|---|---|---|---|---|---|---|---|---|
+| **Pulse at the 50 ohm load** | | | | | | | | |
+| peak voltage | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 107.2 | 134.9 to 176.6 | 202.2 | mV | at least 100 | met | pulse bench, extracted core |
+| envelope FWHM | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 153.8 | 163.1 to 168 | 179.6 | ps | at most 350 | met | pulse bench, extracted core |
+| energy in 3.1 to 10.6 GHz | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 84.88 | 87.91 to 92.81 | 94.08 | % | at least 70 | met | pulse bench, extracted core |
+| **Repetition rate** | | | | | | | | |
+| rate | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 0.7693 | 0.93 to 0.9602 | 1.197 | MHz | 0.65 to 1.4 | met | osc bench, schematic |
+| rate under mismatch | 30 mismatch samples at tt, slow_cold, fast_hot | 0.7609 | 0.9376 to 0.9585 | 1.21 | MHz | 0.65 to 1.4 | met | osc bench, schematic |
+| rate within 20 % of 1 MHz | each corner at its own supply and temperature | 0.7693 | 0.9484 | 1.197 | MHz | 0.8 to 1.2 | missed (stretch, gates nothing) | osc bench, schematic |
+| rate in the pulse train | tx bench, each corner | 0.7691 | 0.9482 | 1.197 | MHz | none | no limit | tx bench, extracted core |
+| **Transmitter** | | | | | | | | |
+| clean pulse periods in 8.5 us | each corner at its own supply and temperature | 5 | 7 | 9 |  | at least 3 | met | tx bench, extracted core |
+| first valid pulse after enable | each corner at its own supply and temperature | 0.5285 | 0.5828 | 0.6707 | us | at most 3 | met | tx bench, extracted core |
+| average supply power | tt only | 14.35 | 14.35 | 14.35 | uW | at most 30 | met | tx bench, extracted core |
+| average supply power | each corner at its own supply and temperature | 9.429 | 14.35 | 21.77 | uW | none | no limit | tx bench, extracted core |
+| peak at the load, first pulse | tx bench, each corner | 106.4 | 219 | 220.6 | mV | none | no limit | tx bench waveform, extracted core |
+| peak at the load, later pulses | tx bench, each corner, median | 107.9 | 170 | 170 | mV | none | no limit | tx bench waveform, extracted core |
+| first pulse over later pulses | tx bench, each corner | 0.9856 | 1.288 | 1.791 |  | none | no limit | tx bench waveform, extracted core |
+| **Power-down** | | | | | | | | |
+| supply current | fast_hot only | 371.6 | - | 371.6 | nA | at most 500 | met | sleep bench, extracted core |
+| supply current | each corner at its own supply and temperature | 0.4288 | 7.355 | 371.6 | nA | none | no limit | sleep bench, extracted core |
+| timing capacitor voltage | each corner at its own supply and temperature | 1e-06 | 1.1e-05 | 0.00026 | mV | at most 50 | met | sleep bench, extracted core |
+| ptat_ref current | pd high, loaded by relax_osc and pulse_core | 0.09974 | 0.6291 | 13.48 | nA | none | no limit | ref bench, extracted core |
+| **Idle current of each block, enabled** | | | | | | | | |
+| ptat_ref | each corner at its own supply and temperature | not measured | not measured | not measured | uA | none | not measured | model bench, not built |
+| relax_osc, average | each corner at its own supply and temperature | not measured | not measured | not measured | uA | none | not measured | model bench, not built |
+| edge_chain, average | each corner at its own supply and temperature | not measured | not measured | not measured | uA | none | not measured | model bench, not built |
+| pulse_core between pulses | each corner at its own supply and temperature | not measured | not measured | not measured | uA | none | not measured | model bench, not built |
+| **Reference** | | | | | | | | |
+| start-up to within 5 % | each corner at its own supply and temperature | 0.2692 | 0.7815 | 0.7984 | us | at most 1 | met | ref bench, extracted core |
+| loop gain | each corner at its own supply and temperature | 0.3048 | 0.3155 | 0.3219 |  | at most 0.7 | met | loop bench, schematic |
+| unit mirror current | each corner at its own supply and temperature | 137.5 | 200.7 | 281.9 | nA | none | no limit | ref bench, extracted core |
+| **Impulse stage** | | | | | | | | |
+| collector maximum, one pulse | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 1.185 | 1.21 to 1.482 | 1.49 | V | at most 1.6 | met | pulse bench, extracted core |
+| collector maximum, enable and train | each corner at its own supply and temperature | 1.184 | 1.391 | 1.511 | V | at most 1.6 | met | tx bench, extracted core |
+| peak collector current | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 10 | 12.65 to 16.55 | 19.21 | mA | at most 24 | met | pulse bench, extracted core |
+| peak base-emitter voltage | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 0.8446 | 0.8745 to 0.9845 | 1.031 | V | none (model range 0.65 to 0.96) | no limit | pulse bench, extracted core |
+| clamp vce while it conducts | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 0 | 0 to 1.143 | 1.262 | V | at most 1.6 | met | pulse bench, extracted core |
+| clamp vce, power-down edge | each corner at its own supply and temperature | 0 | 0 | 0 | V | at most 1.6 | met | sleep bench, extracted core |
+| replica mirror headroom | each corner at 1.08 V and 1.32 V, -40 C and 85 C | 0.3869 | 0.3897 to 0.825 | 0.8303 | V | at least 0.15 | met | pulse bench, extracted core |
+| **Model** | | | | | | | | |
+| rate of the model against transistors | each corner at its own supply and temperature | not built | not built | not built | % | at most 3 | pending | model bench, not built |
+
+<!-- end electrical characteristics -->
+
+The first pulse and the later pulses of the train are read from the tx bench's waveform, as the largest load voltage within 3 ns after each rising clk edge. The extraction carries capacitance only. The emitter path of the impulse stage (XQ1 emitter to the vss port, R_E excluded) is 0.065 ohm as drawn and is not in the simulated netlist. At about 3 mV of peak per ohm it costs about 0.2 mV.
+
+## Curves
+
+![Pulse at the 50 ohm load at each corner's own supply and temperature (slow_mixed at 85 C and 1.08 V, tt at 27 C and 1.2 V, fast_mixed at -40 C and 1.32 V), from `signoff sim signoff/catapulse.toml pulse` with `--corner slow_mixed`, `--corner tt --at temp=27 --at vdd=1.2` and `--corner fast_mixed` at commit 234e6f2 on 2026-12-22, extracted pulse_core](pulse_corners.png)
+
+The pulse keeps its shape over the corners, and mainly its amplitude changes. The plot aligns each pulse at its largest excursion, which is a positive lobe at slow_mixed and a negative one at the other two. Note that with the regulated drive rail the weakest and strongest pulses are no longer at the mixed corners' own conditions. Over the sign-off run's supply and temperature limits, the weakest is at fast_hot, -40 C, 1.32 V (107.2 mV) and the strongest at slow_cold, 85 C, 1.32 V (202.2 mV).
+
+![Pulse at the load at tt, 85 C and 1.08 V against -40 C and 1.32 V, from `signoff sim signoff/catapulse.toml pulse --corner tt` at commit 234e6f2 on 2026-12-22, extracted pulse_core](pulse.png)
+
+![Repetition rate at tt against temperature at three supplies, from `signoff sim signoff/catapulse.toml osc --corner tt --at temp=-40,27,85 --at vdd=1.08,1.2,1.32` at commit 234e6f2 on 2026-12-22, schematic](rate.png)
+
+The rate at tt moves by 3 % over supply and temperature (0.930 to 0.961 MHz). The spread over process is larger, from 0.769 MHz at slow_cold to 1.197 MHz at fast_hot, because the timing resistor (rppd) and capacitor (cap_cmim) are not trimmed.
+
+![Average supply power at tt and 27 C against supply, from `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 234e6f2 on 2026-12-22, extracted pulse_core](power.png)
+
+The power rises by 41 % from 1.08 to 1.32 V (11.96 to 16.84 uW), because most of it is charge switched once a period (C_t, the inverters and the spike), which grows with the supply.
+
+![Pulse train after enable, from the 1.2 V run of `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 234e6f2 on 2026-12-22, extracted pulse_core](train.png)
+
+![Spectrum of a 1000-pulse train of the SystemVerilog model against the FCC indoor mask, from `make spectrum`, whose corners and pulse count are in the plot's title](spectrum.png)
+
+![pulse_core as drawn by layout/pulse_core.py, 138.5 x 79.9 um](layout.png)
+
+## Power-down and enable
+
+pd is active high. While pd is high every block is held in a defined state and no bias current flows.
+
+| block | in power-down |
+|---|---|
+| ptat_ref | vbp is pulled to vdd and vbn to vss, so every mirror in the macro is off. The Q1 base is held low and the start-up path is blocked. |
+| relax_osc | C_t is shorted to vss, the driver of R_t is held low, and the Schmitt trigger's input and output are held low, so no current flows through R_t or the feedback resistors. clk is low. |
+| edge_chain | static, with clk low and edge high |
+| pulse_core | The pre-bias node is emptied and held at vss, so the impulse stage is off. The drive is low. The drive rail vreg is precharged to vdd, and the follower, booster and sink are held off. |
+
+The supply current in power-down is about 7 nA at tt and 371.6 nA at fast_hot (85 C, 1.32 V), against the specification's limit of 500 nA there. The sleep bench measures it as the mean supply current over the last 1 us of 2.5 us in power-down, entered 50 ns after a pulse. C_t then sits below 1 uV, so the next enable starts from an empty capacitor.
+
+When pd falls, the reference starts within 0.8 us and C_t charges from 0 V. The first rising clk edge therefore comes after a single charge ramp, which is shorter than a period, and the first valid pulse (at least 100 mV at the load) appears 0.53 to 0.67 us after pd crosses vdd/2. The tx bench then counts at least 5 clean periods by 8.5 us at every corner.
+
+The first pulse after enable is stronger than the later ones, because vreg starts from vdd and is still about 60 mV high while the reference settles. It is up to 1.8 times the later pulses at fast_mixed on the extracted core (see the table), and the collector then reaches 1.511 V, within the specification's limit of 1.6 V. If your receiver needs equal pulses, discard the first one.
+
+These cases have not been simulated:
+- a pd high time shorter than the sleep bench's 2.5 us, followed by a new enable
+- the load voltage at the power-down edge itself, since the sleep bench does not record the load
+- pd driven at levels other than the rails, or with edges slower than 1 ns.
+
+## What is not met or not verified
+
+The following are the known shortfalls of this version.
+
+| item | status | reason |
+|---|---|---|
+| rate within 20 % of 1 MHz (stretch row, 0.8 to 1.2 MHz) | missed | 0.769 MHz at slow_cold, -40 C, 1.08 V on the schematic. The spread of rppd and cap_cmim alone takes the whole window, and the rate is not trimmed. The row gates nothing, and the rate meets the specification's limit of 0.65 to 1.4 MHz at every corner. |
+| npn13G2 vbe within the model's stated range of 0.65 to 0.96 V | exceeded at -40 C | The impulse stage's vbe peaks at up to 1.031 V (slow_cold, -40 C, 1.32 V on the extracted core), so the figures at -40 C rely on the model outside its stated range. The peak collector current stays within the stated 24 mA. |
+| equal pulses from enable | not met | The first pulse is up to 1.8 times the later ones (fast_mixed, extracted core), as described under power-down and enable. |
+| rate of the SystemVerilog model against transistors | pending in the run above | The model bench did not exist at the commit of the sign-off run, so its row reads "not built". |
+| idle current of each block | not measured in the run above | The model bench prints them at every corner. Until a sign-off run includes that bench, the rows read "not measured". |
+| crossings of all passives against the transistors | met outside CI | In `make crossings` at commit 62f7f6a on 2026-12-22, the weakest crossing pulse was 103.4 mV with slow transistors and fast passives at -40 C and 1.08 V, less margin than at any locked corner (see Runs outside CI, Crossing corners). |
