@@ -29,6 +29,7 @@ LOW = 960e6
 HIGH = 12e9
 EDGE_BEFORE = post.PULSE_BEFORE
 CHECKS = (1.61e9, 3.1e9, 6e9, 10.6e9)
+PLOT_GROUP = 50
 
 # 47 CFR 15.517(c), indoor UWB, average EIRP in dBm/MHz: (lower edge, upper edge, limit)
 MASK = (
@@ -109,6 +110,7 @@ def fit_pulse(time, volt):
         amplitude, f0, tau, t0 = origin + x * scale
         return damped(grid, amplitude, f0, tau, t0) - fine
 
+    # start from three onsets, 50 ps apart
     best = None
     for shift in (-0.5, 0.0, 0.5):
         start = (guess - origin) / scale
@@ -117,7 +119,7 @@ def fit_pulse(time, volt):
         if best is None or result.cost < best.cost:
             best = result
     amplitude, f0, tau, t0 = origin + best.x * scale
-    if not (f0 > 0 and tau > 0 and np.isfinite([amplitude, f0, tau, t0]).all()):
+    if not best.success or not (f0 > 0 and tau > 0 and np.isfinite([amplitude, f0, tau, t0]).all()):
         raise SpectrumError(f"the fit did not converge (f0 {f0:.4g} Hz, tau {tau:.4g} s)")
 
     fitted = damped(grid, amplitude, f0, tau, t0)
@@ -457,9 +459,15 @@ def plot(results, label, count, path=DOC / "spectrum.png"):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # draw the highest bin of every group
+    # Bins alternate between one and two lines (and none above 1 MHz), which hides the
+    # curves at this size, so each group of bins is drawn as its highest bin.
     figure, axis = plt.subplots(figsize=(7, 3.6))
     for corner, result in results.items():
-        axis.plot((result["edges"] + BIN / 2) / 1e9, result["level"], linewidth=0.4,
+        groups = len(result["level"]) // PLOT_GROUP
+        level = result["level"][:groups * PLOT_GROUP].reshape(groups, PLOT_GROUP).max(axis=1)
+        centre = result["edges"][:groups * PLOT_GROUP].reshape(groups, PLOT_GROUP).mean(axis=1) + BIN / 2
+        axis.plot(centre / 1e9, level, linewidth=1,
                   label=f"{corner}, margin {result['worst']['margin']:.1f} dB")
 
     # draw the mask
@@ -470,11 +478,12 @@ def plot(results, label, count, path=DOC / "spectrum.png"):
               linewidth=1.2, label="FCC indoor mask")
 
     axis.set_xlim(0, HIGH / 1e9)
-    axis.set_ylim(-110, -30)
+    axis.set_ylim(-120, -30)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("average PSD (dBm/MHz)")
-    axis.set_title(f"{count} pulses, 1 MHz bins, 50 ohm load as 0 dBi\n{label}", fontsize=9)
-    axis.legend(fontsize=7, loc="lower center")
+    axis.set_title(f"{count} pulses, highest 1 MHz bin in each {PLOT_GROUP} MHz, 50 ohm load as 0 dBi\n{label}",
+                   fontsize=9)
+    axis.legend(fontsize=7, loc="lower center", ncol=2)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

@@ -43,3 +43,51 @@ The pulse bench lets the truncation-error control refine a 0.2 ns step with `trt
 | vc_max_v | 1.4228 | 1.4224 |
 
 The bench step reads the peak 0.3 mV high and the FWHM 2 ps wide. The tx and sleep benches limit the step to 0.5 ns, because 1 and 2 ns let the cold HBT models stall at the first clk edge. An earlier comparison of the tx bench at tt, at 1 ns against 0.1 ns, agreed in power and clean periods.
+
+## Long-train spectrum
+
+A transistor run of a millisecond is out of reach, so the average spectrum of a long train is taken from the SystemVerilog model. `make spectrum` runs the pulse bench on the extracted pulse_core at the corner's own supply and temperature, fits the pulse with a damped sinusoid that starts at t0, v(t) = A exp(-(t - t0)/tau) sin(2 pi f0 (t - t0)), and runs the model bench. The model bench's pulse_peak, pulse_f0, pulse_tau and pulse_delay are replaced by the fit, and the model sends 1,000 pulses. The run is repeated at tt, fast_mixed and slow_mixed, one corner after another, with every bench run under build/spectrum.
+
+The power spectral density is taken at the 50 ohm load, and the load is treated as a 0 dBi antenna, so the density reads directly as EIRP against the indoor UWB limits of 47 CFR 15.517.
+
+| band | average limit |
+|---|---|
+| 0.96 to 1.61 GHz | -75.3 dBm/MHz |
+| 1.61 to 1.99 GHz | -53.3 dBm/MHz |
+| 1.99 to 3.1 GHz | -51.3 dBm/MHz |
+| 3.1 to 10.6 GHz | -41.3 dBm/MHz |
+| above 10.6 GHz | -51.3 dBm/MHz |
+
+The spectrum of the train is the sum of each pulse's closed-form transform times its delay phase, with no sampling in time. It is evaluated at a spacing of 1 MHz / K, where K is the train duration T in microseconds rounded up (about 1,050), so the samples hold the whole energy of the train. The one-sided density is S(f) = 2 |V(f)|^2 / (R T), with R = 50 ohm and T from the first pulse's t0 to 5 ns after the last. Each 1 MHz bin, from n MHz to n + 1 MHz, is the mean of its K samples, and bins are formed from 0.96 to 12 GHz. Note that the lines of a train near 1 MHz are about 1 MHz apart, so a bin holds one or two lines (and now and then none, above 1 MHz), and neighbouring bins differ by up to 3 dB. This is not smoothed. The margin of a band is taken on its highest bin. The plot draws the highest bin in every 50 MHz, because the bin-to-bin steps would fill the curves at that size.
+
+The run `make spectrum` of 2026-12-22 at commit f79e2f7, with catapulse/spectrum.py not yet committed, met the mask at all three corners. The smallest margin is 10.4 dB at tt, in the 0.96 to 1.61 GHz band, near its upper edge.
+
+| figure | tt | fast_mixed | slow_mixed |
+|---|---|---|---|
+| supply, temperature | 1.2 V, 27 C | 1.32 V, -40 C | 1.08 V, 85 C |
+| fitted A (mV) | -229.6 | -176.8 | -144.4 |
+| pulse_peak, fit (mV) | 185.1 | 139.9 | 118.1 |
+| peak, bench pulse (mV) | 172.1 | 124.7 | 108.6 |
+| pulse_f0 (GHz) | 6.242 | 5.896 | 6.301 |
+| pulse_tau (ps) | 177.5 | 172.2 | 188.4 |
+| pulse_delay after the rising clk edge (ps) | 308.6 | 233.0 | 488.7 |
+| FWHM, fit and bench pulse (ps) | 143.3, 163.7 | 146.0, 172.7 | 146.9, 168.4 |
+| residual energy of the fit | 7.5 % | 8.5 % | 7.7 % |
+| model rate (MHz) | 0.9533 | 1.0046 | 0.9148 |
+| peak PSD (dBm/MHz) | -75.2 at 6.159 GHz | -80.3 at 5.839 GHz | -79.1 at 6.259 GHz |
+
+| band | tt | fast_mixed | slow_mixed |
+|---|---|---|---|
+| 0.96 to 1.61 GHz | 10.4 dB at 1.591 GHz | 14.7 dB at 1.609 GHz | 14.8 dB at 1.589 GHz |
+| 1.61 to 1.99 GHz | 32.1 dB | 36.3 dB | 36.5 dB |
+| 1.99 to 3.1 GHz | 32.7 dB | 36.8 dB | 37.1 dB |
+| 3.1 to 10.6 GHz | 33.9 dB | 39.0 dB | 37.8 dB |
+| above 10.6 GHz | 40.5 dB | 46.2 dB | 44.6 dB |
+
+![Average PSD of 1,000 model pulses at tt, fast_mixed and slow_mixed against the FCC indoor mask, from the run above](spectrum.png)
+
+The damped sinusoid rises at once, so it reads the peak 7.6 to 12 % high and the FWHM 20 to 27 ps narrow, and it holds 0.3 to 0.4 dB less energy than the bench pulse. The script compares the fit's transform with that of the bench pulse at each band's worst frequency. Near 1.6 GHz the fit is 0.3 to 2.3 dB high, so the smallest margin is on the safe side. At 3.1 GHz it is 1.4 to 2.5 dB low and at 10.6 GHz from 0.5 dB low to 2.5 dB high, far inside the margins of those bands. Note that tt, and not fast_mixed, gives the strongest pulse of the three.
+
+The model bench fits its own core run, which is driven from an edge_chain copy, and its pulse_peak, pulse_f0 and pulse_tau agree with the pulse bench within 0.8 %. Its pulse_delay differs by 17 to 46 ps, which moves every pulse alike and leaves the average spectrum unchanged. The script prints both sets.
+
+The target does not check the 1 kHz limit in the GNSS bands or the peak limit in 50 MHz of the same rule. Those need their own measure on the line spectrum.
