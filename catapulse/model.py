@@ -58,6 +58,7 @@ def read_params(path):
 def write_params(params, path, header=()):
     lines = [f"# {text}" for text in header]
     lines += [f"{name} = {params[name]:.9g}" for name in PARAMETERS if name in params]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from catapulse import post, pulse, train
+from catapulse import model, post, pulse, train
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/catapulse.toml"
@@ -41,7 +41,6 @@ MASK = (
 )
 
 PULSE_KEYS = ("pulse_peak", "pulse_f0", "pulse_tau", "pulse_delay")
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class SpectrumError(RuntimeError):
@@ -200,47 +199,13 @@ def run_bench(bench, corner, vdd, temp, out):
     return run_folder(out / "spec" / bench, corner, vdd, temp)
 
 
-def read_params(path):
-    """Name and value pairs of a parameter file, in SI units."""
-    path = Path(path)
-    if not path.exists():
-        raise SpectrumError(f"{path} is missing")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        name, equals, value = (part.strip() for part in text.partition("="))
-        if not equals or not NAME.match(name):
-            raise SpectrumError(f"{path} line {number} is not 'name = value': {line.strip()[:40]}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise SpectrumError(f"{path} line {number}: {value[:40]} is not a number") from None
-        if not math.isfinite(number_value):
-            raise SpectrumError(f"{path} line {number}: {name} is not finite")
-        if name in params:
-            raise SpectrumError(f"{path} line {number}: {name} is given twice")
-        params[name] = number_value
-    if not params:
-        raise SpectrumError(f"{path} holds no parameters")
-    return params
-
-
-def write_params(path, params, header=()):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {line}" for line in header]
-    lines += [f"{name} = {value:.12g}" for name, value in params.items()]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def merge_params(model, fitted):
+def merge_params(bench, fitted):
     """Model bench parameters with the pulse set from the pulse bench fit, and what it replaced."""
     missing = [name for name in PULSE_KEYS if name not in fitted]
     if missing:
         raise SpectrumError(f"the fit gives no {', '.join(missing)}")
-    replaced = {name: (model[name], fitted[name]) for name in PULSE_KEYS if name in model}
-    return {**model, **fitted}, replaced
+    replaced = {name: (bench[name], fitted[name]) for name in PULSE_KEYS if name in bench}
+    return {**bench, **fitted}, replaced
 
 
 def read_pulses(path, expected=None):
@@ -398,11 +363,15 @@ def model_corner(corner, fit, count, bench=True):
         folder = run_bench("model", corner, vdd, temp, out)
     else:
         folder = run_folder(out / "spec" / "model", corner, vdd, temp)
-    params, replaced = merge_params(read_params(folder / "model_params.txt"), fit["params"])
+    try:
+        bench_params = model.read_params(folder / "model_params.txt")
+    except model.ModelError as error:
+        raise SpectrumError(str(error)) from None
+    params, replaced = merge_params(bench_params, fit["params"])
     for name, (before, after) in replaced.items():
         say(f"{corner}: {name} {after:.5g} from the pulse bench in place of {before:.5g} from the model bench")
     merged = BUILD / corner / "params.txt"
-    write_params(merged, params, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
+    model.write_params(params, merged, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
 
     # run the model
     train_folder = BUILD / corner / "train"

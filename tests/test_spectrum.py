@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from catapulse import spectrum
+from catapulse import model, spectrum
 
 AMPLITUDE = -0.23
 F0 = 6.24e9
@@ -136,29 +136,15 @@ def test_margins_per_band():
     assert found[10.6e9]["margin"] == pytest.approx(38.7)
 
 
-def test_params_round_trip(tmp_path):
-    path = tmp_path / "model_params.txt"
-    path.write_text("# oscillator\n\ni_ref = 1.5e-6   # bias\nc_t = 2e-12\n")
-    params = spectrum.read_params(path)
-    assert params == {"i_ref": 1.5e-6, "c_t": 2e-12}
+def test_params_merge(tmp_path):
+    params = model.read_params(model.ROOT / "tests" / "cases" / "model_ideal.txt")
     fitted = {"pulse_peak": 0.18, "pulse_f0": 6.2e9, "pulse_tau": 1.8e-10, "pulse_delay": 3e-10}
     merged, replaced = spectrum.merge_params(params, fitted)
-    assert not replaced
-    spectrum.write_params(tmp_path / "merged.txt", merged, ["merged"])
-    assert spectrum.read_params(tmp_path / "merged.txt") == merged
-    again, replaced = spectrum.merge_params(merged, {**fitted, "pulse_f0": 6e9})
-    assert again["pulse_f0"] == 6e9 and replaced["pulse_f0"] == (6.2e9, 6e9)
+    assert replaced["pulse_f0"] == (6.5e9, 6.2e9)
+    model.write_params(merged, tmp_path / "merged.txt", ["merged"])
+    assert model.read_params(tmp_path / "merged.txt") == pytest.approx(merged)
     with pytest.raises(spectrum.SpectrumError):
         spectrum.merge_params(params, {"pulse_f0": 6e9})
-
-
-@pytest.mark.parametrize("text", ["i_ref 1.5e-6\n", "i_ref = fast\n", "i_ref = 1\ni_ref = 2\n",
-                                  "2x = 1\n", "i_ref = nan\n", "# nothing\n"])
-def test_params_reject_garbled(tmp_path, text):
-    path = tmp_path / "model_params.txt"
-    path.write_text(text)
-    with pytest.raises(spectrum.SpectrumError):
-        spectrum.read_params(path)
 
 
 def test_pulses_file(tmp_path):

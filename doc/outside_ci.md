@@ -60,7 +60,7 @@ The power spectral density is taken at the 50 ohm load, and the load is treated 
 
 The spectrum of the train is the sum of each pulse's closed-form transform times its delay phase, with no sampling in time. It is evaluated at a spacing of 1 MHz / K, where K is the train duration T in microseconds rounded up (about 1,050), so the samples hold the whole energy of the train. The one-sided density is S(f) = 2 |V(f)|^2 / (R T), with R = 50 ohm and T from the first pulse's t0 to 5 ns after the last. Each 1 MHz bin, from n MHz to n + 1 MHz, is the mean of its K samples, and bins are formed from 0.96 to 12 GHz. Note that the lines of a train near 1 MHz are about 1 MHz apart, so a bin holds one or two lines (and now and then none, above 1 MHz), and neighbouring bins differ by up to 3 dB. This is not smoothed. The margin of a band is taken on its highest bin. The plot draws the highest bin in every 50 MHz, because the bin-to-bin steps would fill the curves at that size.
 
-The run `make spectrum` of 2026-12-22 at commit f79e2f7, with catapulse/spectrum.py not yet committed, met the mask at all three corners. The smallest margin is 10.4 dB at tt, in the 0.96 to 1.61 GHz band, near its upper edge.
+The run `make spectrum` of 2026-12-22 at commit de456a4 met the mask at all three corners. The smallest margin is 10.4 dB at tt, in the 0.96 to 1.61 GHz band, near its upper edge.
 
 | figure | tt | fast_mixed | slow_mixed |
 |---|---|---|---|
