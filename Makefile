@@ -62,7 +62,7 @@ plots: tables layout
 
 # 1000-pulse spectrum of the model against the FCC indoor mask, outside CI
 spectrum: $(DEPS) layout
-	$(PYTHON) -m catapulse.spectrum tt fast_mixed slow_mixed
+	$(PYTHON) -m catapulse.spectrum tt fast_mixed slow_mixed slow_cold:1.32:85 fast_hot:1.32:-40
 
 clean:
 	rm -rf build

@@ -205,7 +205,7 @@ def netlist(run, bench):
     texts = [path.read_text(errors="replace") for path in sorted(folders[0][1].glob("*.sp*"))]
     extracted = any("pulse_core, extracted by Magic" in text for text in texts)
     if bench == "model":
-        return "block runs on the " + ("extracted core" if extracted else "schematic")
+        return "block runs, " + ("pulse_core extracted, the other blocks schematic" if extracted else "schematic")
     return "extracted core" if extracted else "schematic"
 
 

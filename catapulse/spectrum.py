@@ -19,7 +19,7 @@ CONFIG = "signoff/catapulse.toml"
 LIMITS = ROOT / "signoff" / "catapulse.limits.toml"
 BUILD = ROOT / "build" / "spectrum"
 DOC = ROOT / "doc"
-CORNERS = ("tt", "fast_mixed", "slow_mixed")
+CORNERS = ("tt", "fast_mixed", "slow_mixed", "slow_cold:1.32:85", "fast_hot:1.32:-40")
 
 PULSES = 1000
 LOAD = 50.0
@@ -39,6 +39,10 @@ MASK = (
     (3.1e9, 10.6e9, -41.3),
     (10.6e9, math.inf, -51.3),
 )
+
+# GNSS bands of the same rule, in a 1 kHz bandwidth
+GNSS = ((1164e6, 1240e6), (1559e6, 1610e6))
+GNSS_LIMIT = -85.3
 
 PULSE_KEYS = ("pulse_peak", "pulse_f0", "pulse_tau", "pulse_delay")
 
@@ -160,7 +164,18 @@ def clk_edge(folder, vdd):
     return float(rises[0])
 
 
+def corner_name(case):
+    return case.split(":", 1)[0]
+
+
 def corner_conditions(corner, limits=LIMITS):
+    """Supply and temperature of a corner, or of a case written CORNER:VDD:TEMP."""
+    if ":" in corner:
+        try:
+            name, vdd, temp = corner.split(":")
+            return float(vdd), float(temp)
+        except ValueError:
+            raise SpectrumError(f"case {corner} is not CORNER:VDD:TEMP") from None
     with open(limits, "rb") as handle:
         corners = tomllib.load(handle).get("corner", [])
     for entry in corners:
@@ -173,6 +188,7 @@ def corner_conditions(corner, limits=LIMITS):
 
 def run_folder(spec, corner, vdd, temp):
     """The run folder of the corner at its own supply and temperature."""
+    corner = corner_name(corner)
     if (spec / corner).is_dir():
         return spec / corner
     pattern = re.compile(re.escape(corner) + r"_temp_([-0-9.e+]+)_vdd_([-0-9.e+]+)$")
@@ -187,7 +203,7 @@ def run_bench(bench, corner, vdd, temp, out):
     """Run one bench through signoff at the corner's own conditions only."""
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{bench}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner_name(corner),
                "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
     say(f"{corner}: {' '.join(command)}")
     with open(log, "w") as handle:
@@ -320,7 +336,7 @@ def band_name(band):
 def fit_corner(corner, bench=True):
     """Pulse bench run at the corner's own conditions, fitted and turned into parameters."""
     vdd, temp = corner_conditions(corner)
-    out = BUILD / corner / "pulse_bench"
+    out = BUILD / corner.replace(":", "_") / "pulse_bench"
     if bench:
         folder = run_bench("pulse", corner, vdd, temp, out)
     else:
@@ -358,7 +374,7 @@ def print_fit(corner, fit):
 def model_corner(corner, fit, count, bench=True):
     """Model bench, merged parameters and a long run of the model."""
     vdd, temp = corner_conditions(corner)
-    out = BUILD / corner / "model_bench"
+    out = BUILD / corner.replace(":", "_") / "model_bench"
     if bench:
         folder = run_bench("model", corner, vdd, temp, out)
     else:
@@ -370,11 +386,11 @@ def model_corner(corner, fit, count, bench=True):
     params, replaced = merge_params(bench_params, fit["params"])
     for name, (before, after) in replaced.items():
         say(f"{corner}: {name} {after:.5g} from the pulse bench in place of {before:.5g} from the model bench")
-    merged = BUILD / corner / "params.txt"
+    merged = BUILD / corner.replace(":", "_") / "params.txt"
     model.write_params(params, merged, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
 
     # run the model
-    train_folder = BUILD / corner / "train"
+    train_folder = BUILD / corner.replace(":", "_") / "train"
     command = [sys.executable, "-m", "catapulse.model", "run", str(merged),
                "--pulses", str(count), "--out", str(train_folder)]
     say(f"{corner}: {' '.join(command[1:])}")
@@ -393,7 +409,7 @@ def analyse(corner, table, fit):
     worst = min(found, key=lambda entry: entry["margin"])
     top = int(np.argmax(level))
     rate = (len(table) - 1) / (table[-1, 1] - table[0, 1])
-    np.savetxt(BUILD / corner / "psd.txt", np.column_stack((edges / 1e6, level)), fmt="%.6f",
+    np.savetxt(BUILD / corner.replace(":", "_") / "psd.txt", np.column_stack((edges / 1e6, level)), fmt="%.6f",
                header="bin lower edge (MHz), average PSD (dBm/MHz)")
     say(f"{corner}: {len(table)} pulses at {rate / 1e6:.4f} MHz over {details['duration'] * 1e3:.4f} ms, "
         f"{details['per_bin']} samples per 1 MHz bin, {clock.monotonic() - began:.1f} s")
@@ -408,7 +424,38 @@ def analyse(corner, table, fit):
             f"(fit over bench pulse {error:+.2f} dB)")
     say(f"{corner}: smallest margin {worst['margin']:.2f} dB in {band_name(worst['band'])} "
         f"at {worst['freq'] / 1e9:.4f} GHz, {'met' if worst['margin'] >= 0 else 'MISSED'}")
-    return {"edges": edges, "level": level, "worst": worst, "rate": rate}
+
+    # check the GNSS bands line by line
+    lines = gnss_lines(table)
+    for entry in lines:
+        error = fit_error_db(fit, entry["freq"])
+        say(f"{corner}:   GNSS {entry['band'][0] / 1e6:.0f} to {entry['band'][1] / 1e6:.0f} MHz  "
+            f"line {entry['level']:.2f} dBm at {entry['freq'] / 1e6:.3f} MHz  limit {GNSS_LIMIT} dBm in 1 kHz  "
+            f"margin {entry['margin']:.2f} dB, {'met' if entry['margin'] >= 0 else 'MISSED'}  "
+            f"(fit over bench pulse {error:+.2f} dB)")
+    return {"edges": edges, "level": level, "worst": worst, "rate": rate, "gnss": lines}
+
+
+def gnss_lines(table, load=LOAD):
+    """Largest spectral line of the steady train in each GNSS band, in dBm.
+
+    Every line of a train without jitter falls inside one 1 kHz bandwidth, so its power
+    is the measured figure: 2 |A H(n / T)|^2 / (R T^2) for the line at n / T.
+    """
+    table = np.asarray(table, float)
+    check_pulses(table)
+    period = float(np.median(np.diff(table[1:, 1])))
+    amplitude, f0, tau = (float(np.median(table[:, k])) for k in (2, 3, 4))
+    found = []
+    for low, high in GNSS:
+        harmonics = np.arange(math.ceil(low * period), math.floor(high * period) + 1)
+        freq = harmonics / period
+        power = 2 * np.abs(amplitude * damped_spectrum(freq, f0, tau)) ** 2 / (load * period ** 2)
+        level = 10 * np.log10(power / 1e-3)
+        top = int(np.argmax(level))
+        found.append({"band": (low, high), "freq": float(freq[top]), "level": float(level[top]),
+                      "margin": GNSS_LIMIT - float(level[top])})
+    return found
 
 
 def run_label():
@@ -492,7 +539,8 @@ def main(argv=None):
         return 0
     if not args.no_plot:
         plot(results, label, args.pulses)
-    missed = [corner for corner, result in results.items() if result["worst"]["margin"] < 0]
+    missed = [corner for corner, result in results.items()
+              if result["worst"]["margin"] < 0 or min(entry["margin"] for entry in result["gnss"]) < 0]
     if missed:
         say(f"the mask is missed at {', '.join(missed)}")
         return 1

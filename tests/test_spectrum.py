@@ -206,3 +206,30 @@ def test_missing_runs_fail(tmp_path, monkeypatch):
     assert spectrum.main(["--reuse", "--fit-only", "tt"]) == 1
     assert spectrum.main(["--reuse", "no_such_corner"]) == 1
     assert spectrum.main(["--pulses", "10", "tt"]) == 2
+
+
+def test_gnss_line_matches_psd_power():
+    rate = 0.95e6
+    table = periodic_train(400, rate)
+    lines = spectrum.gnss_lines(table)
+    assert [entry["band"] for entry in lines] == list(spectrum.GNSS)
+    top = lines[1]
+    assert top["margin"] == pytest.approx(spectrum.GNSS_LIMIT - top["level"])
+
+    # the 1 MHz bin that holds the line carries its power and its neighbour's, if any
+    edges, density, _ = spectrum.psd(table, low=1559e6, high=1611e6)
+    k = int(np.searchsorted(edges, top["freq"], side="right")) - 1
+    harmonics = np.arange(np.ceil(edges[k] / rate), np.ceil((edges[k] + 1e6) / rate))
+    power = 2 * np.abs(AMPLITUDE * spectrum.damped_spectrum(harmonics * rate, F0, TAU)) ** 2 * rate ** 2 / 50
+    assert 10 * np.log10(power.max() / 1e-3) == pytest.approx(top["level"], abs=0.01)
+    assert density[k] * 1e6 == pytest.approx(power.sum(), rel=0.05)
+
+
+def test_case_conditions():
+    assert spectrum.corner_conditions("slow_cold:1.32:85") == (1.32, 85.0)
+    assert spectrum.corner_conditions("tt") == (1.2, 27.0)
+    assert spectrum.corner_name("fast_hot:1.32:-40") == "fast_hot"
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.corner_conditions("slow_cold:1.32")
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.corner_conditions("no_such_corner")
