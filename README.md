@@ -17,7 +17,7 @@ The last inverter of pulse_core runs from vreg, a regulated rail of about 0.75 t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/catapulse.toml` at commit 62f7f6a on 2026-12-22, and the core row from `signoff run signoff/pulse_core.toml` in the same tree. The CI run of `bash .ci/run` on a clean clone at commit a87d9d4, which draws the reference resistor in the same form, gave the same figures. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep and ref run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` of the same circuit on the same day.
+Every figure below comes from `signoff run signoff/catapulse.toml` at commit 240e5cf on 2026-12-22, whose verdict was SIGNOFF PASS, and the core row from `signoff run signoff/pulse_core.toml` in the same tree, also SIGNOFF PASS. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep, ref and model run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` at commit 62f7f6a. The schematic has since written the reference resistor in its drawn three-stripe form, and that column was not run again. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -42,13 +42,13 @@ Every figure below comes from `signoff run signoff/catapulse.toml` at commit 62f
 | timing capacitor in power-down | at most 50 mV | 0.0003 mV | fast_hot | extracted core | | | met |
 | reference start-up | at most 1 us | 0.798 us | fast_mixed | extracted core as load | | | met |
 | reference loop gain | at most 0.7 | 0.322 | slow_mixed | schematic | | | met |
-| model rate against transistors | at most 3 % | not built | | | | | in signoff/pending |
+| rate of the SystemVerilog model against the transistors | at most 3 % | 0.66 % | slow_cold | model against block runs | | 2.34 % | met |
 
-In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 134.9 mV (85 C, 1.08 V) to 176.6 mV (85 C, 1.32 V). Extraction costs the weakest case between 11 mV (slow_mixed, 85 C, 1.08 V) and 19 mV (fast_hot, -40 C, 1.32 V). Everything that is not met or not built yet is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
+In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 134.9 mV (85 C, 1.08 V) to 176.6 mV (85 C, 1.32 V). Extraction costs the weakest case between 11 mV (slow_mixed, 85 C, 1.08 V) and 19 mV (fast_hot, -40 C, 1.32 V). The long-train spectrum of the model meets the FCC indoor UWB mask by at least 10.4 dB, and its lines in the GNSS bands stay 3.4 dB under their 1 kHz limit (`make spectrum` at commit 7817ce6, recorded in doc/outside_ci.md). Everything that is not met is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.031 V (slow_cold, -40 C, 1.32 V on the extracted core), so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA.
-- The first pulse after enable is stronger than the later ones, about 1.5 times at fast_mixed (217 against 145 mV in the tx bench on the schematic), because vreg starts about 60 mV high while the reference settles. The collector then reaches 1.511 V, which the collector_train row holds at 1.6 V.
+- The first pulse after enable is stronger than the later ones, up to 1.8 times at fast_mixed on the extracted core (220.6 against about 123 mV in the tx bench), because vreg starts about 60 mV high while the reference settles. The collector then reaches 1.511 V, which the collector_train row holds at 1.6 V.
 - The emitter path of the impulse stage (XQ1 emitter to the vss port, R_E excluded) is 0.065 ohm, which `make layout` prints from the sheet resistance and squares drawn. The extraction carries capacitance only, so this resistance is not in the simulated netlist. At about 3 mV of peak per ohm it costs about 0.2 mV.
 
 ![Pulse at the load from `make bench BENCH=pulse CORNER=tt` on 2026-12-22, extracted pulse_core, at the weakest and strongest supply and temperature](doc/pulse.png)
