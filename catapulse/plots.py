@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from catapulse import post, tables
+from catapulse import post, spectrum, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -262,6 +262,12 @@ def main(argv=None):
             plot()
         except MissingRun as error:
             missing.append(f"plots: {plot.__name__}: {error}")
+
+    # redraw the spectrum from the last long-train run
+    try:
+        spectrum.redraw()
+    except spectrum.SpectrumError as error:
+        missing.append(f"plots: spectrum: {error}")
     for message in missing:
         print(message, file=sys.stderr)
     return 1 if missing else 0

@@ -1,6 +1,7 @@
 """Long-train spectrum against the FCC indoor UWB mask."""
 
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -458,7 +459,7 @@ def gnss_lines(table, load=LOAD):
     return found
 
 
-def run_label():
+def run_label(reuse=False):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True)
     if head.returncode != 0:
@@ -466,7 +467,8 @@ def run_label():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     commit = head.stdout.strip() + (" with local changes" if dirty else "")
-    return f"make spectrum, {clock.strftime('%Y-%m-%d')}, commit {commit}"
+    command = "python3 -m catapulse.spectrum --reuse" if reuse else "make spectrum"
+    return f"{command}, {clock.strftime('%Y-%m-%d')}, commit {commit}"
 
 
 def plot(results, label, count, path=DOC / "spectrum.png"):
@@ -507,6 +509,25 @@ def plot(results, label, count, path=DOC / "spectrum.png"):
     say(f"{path.relative_to(ROOT)} written")
 
 
+def save_summary(results, label, count, path=BUILD / "summary.json"):
+    """What the plot needs besides each case's psd.txt, so that it can be redrawn from this run."""
+    summary = {"label": label, "pulses": count,
+               "cases": {case: {"margin": result["worst"]["margin"]} for case, result in results.items()}}
+    path.write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def redraw(path=BUILD / "summary.json"):
+    """Draw doc/spectrum.png again from the last `make spectrum` run."""
+    if not path.exists():
+        raise SpectrumError(f"{path} is missing; run 'make spectrum' first")
+    summary = json.loads(path.read_text())
+    results = {}
+    for case, entry in summary["cases"].items():
+        table = np.loadtxt(BUILD / case.replace(":", "_") / "psd.txt", ndmin=2)
+        results[case] = {"edges": table[:, 0] * 1e6, "level": table[:, 1], "worst": entry}
+    plot(results, summary["label"], summary["pulses"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m catapulse.spectrum")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
@@ -521,7 +542,7 @@ def main(argv=None):
 
     results = {}
     try:
-        label = run_label()
+        label = run_label(args.reuse)
         say(label)
         for corner in args.corners:
             fit = fit_corner(corner, bench=not args.reuse)
@@ -537,6 +558,7 @@ def main(argv=None):
     if args.fit_only:
         say("fits only, no spectrum was computed")
         return 0
+    save_summary(results, label, args.pulses)
     if not args.no_plot:
         plot(results, label, args.pulses)
     missed = [corner for corner, result in results.items()
