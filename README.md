@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/catapulse.toml` at commit 240
 | reference loop gain | at most 0.7 | 0.322 | slow_mixed | schematic | | | met |
 | rate of the SystemVerilog model against the transistors | at most 3 % | 0.66 % | slow_cold | model against block runs | | 2.34 % | met |
 
-In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 134.9 mV (85 C, 1.08 V) to 176.6 mV (85 C, 1.32 V). Extraction costs the weakest case between 11 mV (slow_mixed, 85 C, 1.08 V) and 19 mV (fast_hot, -40 C, 1.32 V). The long-train spectrum of the model meets the FCC indoor UWB mask by at least 10.4 dB, and its lines in the GNSS bands stay 3.4 dB under their 1 kHz limit (`make spectrum` at commit 7817ce6, recorded in doc/outside_ci.md). Everything that is not met is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
+In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 134.9 mV (85 C, 1.08 V) to 176.6 mV (85 C, 1.32 V). Extraction costs the weakest case between 11 mV (slow_mixed, 85 C, 1.08 V) and 19 mV (fast_hot, -40 C, 1.32 V). The long-train spectrum of the model meets the FCC indoor UWB mask by at least 10.4 dB, and its lines in the GNSS bands stay 3.4 dB under their 1 kHz limit (`make spectrum` at commit fea3327, recorded in doc/outside_ci.md). Everything that is not met is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.031 V (slow_cold, -40 C, 1.32 V on the extracted core), so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA.

@@ -141,7 +141,7 @@ The power rises by 41 % from 1.08 to 1.32 V (11.96 to 16.84 uW), because most of
 
 ![Pulse train after enable, from the 1.2 V run of `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 234e6f2 on 2026-12-22, extracted pulse_core](train.png)
 
-![Average spectrum at the load of a 1,000-pulse train of the SystemVerilog model against the FCC indoor mask, from `make spectrum` at commit 7817ce6 on 2026-12-22; the cases are in the legend](spectrum.png)
+![Average spectrum at the load of a 1,000-pulse train of the SystemVerilog model against the FCC indoor mask, from `make spectrum` at commit fea3327 on 2026-12-22; the cases are in the legend](spectrum.png)
 
 The long-train spectrum comes from the model, with each case's pulse fitted to a pulse bench run on the extracted core. It meets the FCC indoor UWB mask (47 CFR 15.517) at tt, fast_mixed, slow_mixed and the strongest and weakest supply and temperature cases, with at least 10.4 dB of margin (tt, near 1.6 GHz). The spectral lines in the GNSS bands stay at least 3.4 dB below the -85.3 dBm limit in 1 kHz (tt, 1.609 GHz). Because the pulse rate is fixed, every line carries its whole power into one 1 kHz bandwidth, so this is the tighter of the two rules. The method and every margin are in Runs outside CI, Long-train spectrum. The peak limit of 0 dBm in 50 MHz was not simulated.
 

@@ -60,7 +60,7 @@ The power spectral density is taken at the 50 ohm load, and the load is treated 
 
 The spectrum of the train is the sum of each pulse's closed-form transform times its delay phase, with no sampling in time. It is evaluated at a spacing of 1 MHz / K, where K is the train duration T in microseconds rounded up (about 1,050), so the samples hold the whole energy of the train. The one-sided density is S(f) = 2 |V(f)|^2 / (R T), with R = 50 ohm and T from the first pulse's t0 to 5 ns after the last. Each 1 MHz bin, from n MHz to n + 1 MHz, is the mean of its K samples, and bins are formed from 0.96 to 12 GHz. Note that the lines of a train near 1 MHz are about 1 MHz apart, so a bin holds one or two lines (and now and then none, above 1 MHz), and neighbouring bins differ by up to 3 dB. This is not smoothed. The margin of a band is taken on its highest bin. The plot draws the highest bin in every 50 MHz, because the bin-to-bin steps would fill the curves at that size.
 
-The run `make spectrum` of 2026-12-22 at commit 7817ce6 (its tree differed from the commit only in README.md and doc/datasheet.md) met the mask and the GNSS limit at every case. It ran tt, fast_mixed and slow_mixed at their own supply and temperature, and the cases that gave the strongest and weakest pulse in the sign-off run at commit 240e5cf: slow_cold at 85 C and 1.32 V (202.2 mV) and fast_hot at -40 C and 1.32 V (107.2 mV). The smallest margin to the mask is 10.4 dB at tt, in the 0.96 to 1.61 GHz band near its upper edge. The smallest GNSS margin is 3.4 dB, also at tt, in the 1559 to 1610 MHz band.
+The run `make spectrum` of 2026-12-22 at commit fea3327 met the mask and the GNSS limit at every case. It ran tt, fast_mixed and slow_mixed at their own supply and temperature, and the cases that gave the strongest and weakest pulse in the sign-off run at commit 240e5cf: slow_cold at 85 C and 1.32 V (202.2 mV) and fast_hot at -40 C and 1.32 V (107.2 mV). The smallest margin to the mask is 10.4 dB at tt, in the 0.96 to 1.61 GHz band near its upper edge. The smallest GNSS margin is 3.4 dB, also at tt, in the 1559 to 1610 MHz band.
 
 | figure | tt | fast_mixed | slow_mixed | slow_cold, 85 C, 1.32 V | fast_hot, -40 C, 1.32 V |
 |---|---|---|---|---|---|
