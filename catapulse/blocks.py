@@ -240,14 +240,7 @@ wrdata core_pulse.txt v(load)
     # fit the pulse as the model's damped sinusoid
     fit = spectrum.fit_pulse(table[keep, 0], table[keep, 1])
     print(f"core_fit_residual = {fit['residual']:.4g}")
-    return {
-        "i_core": i_core,
-        "q_core": q_core,
-        "pulse_peak": spectrum.damped_peak(fit["amplitude"], fit["f0"], fit["tau"]),
-        "pulse_f0": fit["f0"],
-        "pulse_tau": fit["tau"],
-        "pulse_delay": fit["t0"] - t_clk,
-    }
+    return {"i_core": i_core, "q_core": q_core, **spectrum.model_pulse(fit, t_clk)}
 
 
 def bench():

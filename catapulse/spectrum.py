@@ -334,25 +334,35 @@ def band_name(band):
     return f"{low / 1e9:g} to {high / 1e9:g} GHz" if math.isfinite(high) else f"above {low / 1e9:g} GHz"
 
 
-def fit_corner(corner, bench=True):
-    """Pulse bench run at the corner's own conditions, fitted and turned into parameters."""
-    vdd, temp = corner_conditions(corner)
-    out = BUILD / corner.replace(":", "_") / "pulse_bench"
-    if bench:
-        folder = run_bench("pulse", corner, vdd, temp, out)
-    else:
-        folder = run_folder(out / "spec" / "pulse", corner, vdd, temp)
-    time, volt = pulse.load(folder / "pulse.txt")
-    edge = clk_edge(folder, vdd)
-    if abs(time[0] + EDGE_BEFORE - edge) > EDGE_BEFORE:
-        raise SpectrumError(f"{folder}: pulse.txt does not start 0.2 ns before the clk edge")
-    fit = fit_pulse(time, volt)
-    fit["params"] = {
+def model_pulse(fit, edge):
+    """The model's pulse parameters from a fit, with the delay counted from the rising clk edge."""
+    return {
         "pulse_peak": damped_peak(fit["amplitude"], fit["f0"], fit["tau"]),
         "pulse_f0": fit["f0"],
         "pulse_tau": fit["tau"],
         "pulse_delay": fit["t0"] - edge,
     }
+
+
+def case_run(bench, corner, run):
+    """Run a bench for a case under build/spectrum, or find the run already there."""
+    vdd, temp = corner_conditions(corner)
+    out = BUILD / corner.replace(":", "_") / f"{bench}_bench"
+    if run:
+        return run_bench(bench, corner, vdd, temp, out)
+    return run_folder(out / "spec" / bench, corner, vdd, temp)
+
+
+def fit_corner(corner, bench=True):
+    """Pulse bench run at the corner's own conditions, fitted and turned into parameters."""
+    vdd, _ = corner_conditions(corner)
+    folder = case_run("pulse", corner, bench)
+    time, volt = pulse.load(folder / "pulse.txt")
+    edge = clk_edge(folder, vdd)
+    if abs(time[0] + EDGE_BEFORE - edge) > EDGE_BEFORE:
+        raise SpectrumError(f"{folder}: pulse.txt does not start 0.2 ns before the clk edge")
+    fit = fit_pulse(time, volt)
+    fit["params"] = model_pulse(fit, edge)
     fit["folder"] = folder
     fit["edge_offset"] = time[0] + EDGE_BEFORE - edge
     return fit
@@ -374,12 +384,7 @@ def print_fit(corner, fit):
 
 def model_corner(corner, fit, count, bench=True):
     """Model bench, merged parameters and a long run of the model."""
-    vdd, temp = corner_conditions(corner)
-    out = BUILD / corner.replace(":", "_") / "model_bench"
-    if bench:
-        folder = run_bench("model", corner, vdd, temp, out)
-    else:
-        folder = run_folder(out / "spec" / "model", corner, vdd, temp)
+    folder = case_run("model", corner, bench)
     try:
         bench_params = model.read_params(folder / "model_params.txt")
     except model.ModelError as error:
