@@ -107,6 +107,13 @@ def printed(folder):
     return figures
 
 
+def figure_of(folder, name):
+    figures = printed(folder)
+    if name not in figures:
+        raise MissingRun(f"{folder.relative_to(ROOT)} printed no {name}")
+    return figures[name]
+
+
 def netlist(folder):
     cells = folder / "cells.spice"
     if cells.exists() and "pulse_core, extracted by Magic" in cells.read_text(errors="replace"):
@@ -180,10 +187,7 @@ def rate_curves():
         rates = []
         for temp in temps:
             folder = find_run("osc", "tt", temp, vdd, "--at temp=-40,27,85 --at vdd=1.08,1.2,1.32")
-            figures = printed(folder)
-            if "rate_mhz" not in figures:
-                raise MissingRun(f"{folder.relative_to(ROOT)} printed no rate_mhz")
-            rates.append(figures["rate_mhz"])
+            rates.append(figure_of(folder, "rate_mhz"))
             folders.append(folder)
         axis.plot(temps, rates, marker="o", label=f"{vdd:g} V")
 
@@ -202,11 +206,8 @@ def power_curve():
     powers, rates, folders = [], [], []
     for vdd in supplies:
         folder = find_run("tx", "tt", None, vdd, "--at vdd=1.08,1.2,1.32")
-        figures = printed(folder)
-        if "power_uw" not in figures:
-            raise MissingRun(f"{folder.relative_to(ROOT)} printed no power_uw")
-        powers.append(figures["power_uw"])
-        rates.append(figures.get("rate_mhz", float("nan")))
+        powers.append(figure_of(folder, "power_uw"))
+        rates.append(printed(folder).get("rate_mhz", float("nan")))
         folders.append(folder)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(supplies, powers, marker="o")
