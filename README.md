@@ -17,7 +17,7 @@ The last inverter of pulse_core runs from vreg, a regulated rail of about 0.75 t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/catapulse.toml` at commit 240e5cf on 2026-12-22, whose verdict was SIGNOFF PASS, and the core row from `signoff run signoff/pulse_core.toml` in the same tree, also SIGNOFF PASS. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep, ref and model run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` at commit 62f7f6a. The schematic has since written the reference resistor in its drawn three-stripe form, and that column was not run again. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
+Every figure below comes from `signoff run signoff/catapulse.toml` at commit 240e5cf on 2026-12-22, whose verdict was SIGNOFF PASS, and the core row from `signoff run signoff/pulse_core.toml` in the same tree, also SIGNOFF PASS. The CI run of `bash .ci/run` on a clean clone at commit afdd257 gave the same verdicts and worst figures. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep, ref and model run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` at commit 62f7f6a. The schematic has since written the reference resistor in its drawn three-stripe form, and that column was not run again. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
