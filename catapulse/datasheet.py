@@ -25,7 +25,6 @@ COMMAND = "python3 -m catapulse.datasheet"
 BEGIN = "<!-- begin electrical characteristics:"
 END = "<!-- end electrical characteristics -->"
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|from|to)=.*)?$")
 FOLDER = re.compile(r"^(?P<corner>.+?)(?:_temp_-?[0-9.]+)?(?:_vdd_[0-9.]+)?(?:_sample_(?P<sample>[0-9]+))?$")
 
 
@@ -185,19 +184,6 @@ def bench_folders(run, bench):
     return folders
 
 
-def printed(folder):
-    figures = {}
-    for name in ("run.log", "command.log", "post.log"):
-        log = folder / name
-        if not log.exists():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match[1]] = float(match[2])
-    return figures
-
-
 def netlist(run, bench):
     folders = bench_folders(run, bench)
     if not folders:
@@ -249,7 +235,7 @@ def row_cells(line, run, rows, benches, values, report_items):
 
 def printed_cells(line, run, benches):
     bench, figure = line.source.split(".", 1)
-    found = [(corner, printed(folder).get(figure)) for corner, folder in bench_folders(run, bench)]
+    found = [(corner, post.printed(folder).get(figure)) for corner, folder in bench_folders(run, bench)]
     found = [(corner, value) for corner, value in found if value is not None]
     if not found:
         return [line.label, line.conditions, line.missing, line.missing, line.missing, line.unit,

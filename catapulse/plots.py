@@ -23,7 +23,6 @@ LIMITS = ROOT / "signoff" / "catapulse.limits.toml"
 
 FOLDER = re.compile(r"^(?P<corner>.+?)(?:_temp_(?P<temp>-?[0-9.]+))?(?:_vdd_(?P<vdd>[0-9.]+))?"
                     r"(?:_sample_(?P<sample>[0-9]+))?$")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MissingRun(RuntimeError):
@@ -94,21 +93,8 @@ def find_run(bench, corner, temp=None, vdd=None, sweep=None):
     return max(found, key=lambda folder: folder.stat().st_mtime)
 
 
-def printed(folder):
-    """Figures that a run printed as 'name = number' in its logs."""
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match[1]] = float(match[2])
-    return figures
-
-
 def figure_of(folder, name):
-    figures = printed(folder)
+    figures = post.printed(folder)
     if name not in figures:
         raise MissingRun(f"{folder.relative_to(ROOT)} printed no {name}")
     return figures[name]
@@ -207,7 +193,7 @@ def power_curve():
     for vdd in supplies:
         folder = find_run("tx", "tt", None, vdd, "--at vdd=1.08,1.2,1.32")
         powers.append(figure_of(folder, "power_uw"))
-        rates.append(printed(folder).get("rate_mhz", float("nan")))
+        rates.append(post.printed(folder).get("rate_mhz", float("nan")))
         folders.append(folder)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(supplies, powers, marker="o")

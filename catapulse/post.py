@@ -1,6 +1,7 @@
 """Figures that the pulse and tx decks leave to Python."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,24 @@ PULSE_BEFORE = 0.2e-9
 PULSE_AFTER = 3.0e-9
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|from|to)=.*)?$")
+
+
 class PostError(RuntimeError):
     pass
+
+
+def printed(folder):
+    """Figures that a run printed as 'name = number' in its logs."""
+    figures = {}
+    for name in ("run.log", "command.log", "post.log"):
+        log = Path(folder) / name
+        if log.exists():
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match[1]] = float(match[2])
+    return figures
 
 
 def read_table(path):
