@@ -20,28 +20,33 @@ class PulseError(ValueError):
     pass
 
 
-def load(path):
-    """Time and voltage from a two-column text file, as wrdata writes it."""
+def read_columns(path, columns, error=None):
+    """Rows of a whitespace-separated numeric text file with a fixed column count."""
+    error = error or PulseError
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
-    except OSError as error:
-        raise PulseError(f"cannot read {path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
 
-    times, volts = [], []
+    rows = []
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words:
             continue
-        if len(words) != 2:
-            raise PulseError(f"line {number} has {len(words)} columns, not 2")
+        if len(words) != columns:
+            raise error(f"{path} line {number} has {len(words)} columns, not {columns}")
         try:
-            time, volt = float(words[0]), float(words[1])
+            rows.append([float(word) for word in words])
         except ValueError:
-            raise PulseError(f"line {number} is not a pair of numbers: {line.strip()[:40]}") from None
-        times.append(time)
-        volts.append(volt)
-    return check(np.array(times), np.array(volts))
+            raise error(f"{path} line {number} is not numeric: {line.strip()[:40]}") from None
+    return np.array(rows, dtype=float).reshape(-1, columns)
+
+
+def load(path):
+    """Time and voltage from a two-column text file, as wrdata writes it."""
+    table = read_columns(path, 2)
+    return check(table[:, 0], table[:, 1])
 
 
 def check(time, volt):

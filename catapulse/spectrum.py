@@ -230,18 +230,7 @@ def read_pulses(path, expected=None):
     path = Path(path)
     if not path.exists():
         raise SpectrumError(f"{path} is missing; the model did not write it")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 5:
-            raise SpectrumError(f"{path} line {number} has {len(words)} columns, not 5")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SpectrumError(f"{path} line {number} is not numeric: {line.strip()[:40]}") from None
-    table = np.array(rows).reshape(-1, 5)
+    table = pulse.read_columns(path, 5, SpectrumError)
     check_pulses(table, str(path))
     if expected is not None and len(table) != expected:
         raise SpectrumError(f"{path} holds {len(table)} pulses, not {expected}")

@@ -48,7 +48,7 @@ XRD base prebias vss rppd w=1u l=2.4u b=0 $ 0.7 kohm
 XQC vreg prebias base vss npn13G2 Nx=1 $ smallest device; adds 3 fF to the base
 
 * fire the impulse stage
-XQ1 out base emitter vss npn13G2 Nx=8 $ 11 to 21 mA peak over the corners and limits, within the model's 24 mA
+XQ1 out base emitter vss npn13G2 Nx=8 $ 10 to 19 mA peak over the corners and limits as extracted (21 mA on the schematic), within the model's 24 mA
 XRE emitter vss vss rppd w=32u l=0.5u b=0 $ 6.2 ohm with contacts at tt; sized with the rail for 120 mV at the weakest case and 21 mA at the strongest
 
 * replicate the base bias
