@@ -1,5 +1,6 @@
 """Block runs of the model bench: the model's parameters and the transistor rate at one corner."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from catapulse import model, spectrum
+from catapulse import model
+from catapulse.fit import FitError, fit_pulse, model_pulse
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|Unable to open|failed!", re.M)
@@ -238,9 +240,9 @@ wrdata core_pulse.txt v(load)
         raise model.ModelError("the core run holds too few points after the rising clk edge")
 
     # fit the pulse as the model's damped sinusoid
-    fit = spectrum.fit_pulse(table[keep, 0], table[keep, 1])
+    fit = fit_pulse(table[keep, 0], table[keep, 1])
     print(f"core_fit_residual = {fit['residual']:.4g}")
-    return {"i_core": i_core, "q_core": q_core, **spectrum.model_pulse(fit, t_clk)}
+    return {"i_core": i_core, "q_core": q_core, **model_pulse(fit, t_clk)}
 
 
 def bench():
@@ -277,3 +279,19 @@ def bench():
     print(f"idd_chain_ua = {1e6 * rate_run['i_chain']:.6g}")
     print(f"idd_core_ua = {1e6 * params['i_core']:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m catapulse.blocks")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="the model bench, under signoff")
+    parser.parse_args(argv)
+    try:
+        return bench()
+    except (model.ModelError, FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,4 +1,4 @@
-"""SystemVerilog model runs and the model bench."""
+"""SystemVerilog model runs."""
 
 import argparse
 import math
@@ -127,17 +127,13 @@ def main(argv=None):
     run_parser.add_argument("params")
     run_parser.add_argument("--pulses", type=int, default=10)
     run_parser.add_argument("--out", default="build/model")
-    commands.add_parser("bench", help="the model bench, under signoff")
     args = parser.parse_args(argv)
     try:
-        if args.command == "run":
-            print(f"model: running {args.pulses} pulses from {args.params}", file=sys.stderr)
-            figures = run(read_params(args.params), args.pulses, args.out)
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
-        from catapulse import blocks
-        return blocks.bench()
+        print(f"model: running {args.pulses} pulses from {args.params}", file=sys.stderr)
+        figures = run(read_params(args.params), args.pulses, args.out)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

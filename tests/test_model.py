@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from catapulse import model
+from catapulse import blocks, model
 
 CASES = model.ROOT / "tests" / "cases"
 
@@ -79,18 +79,14 @@ def test_missing_and_unknown_parameters_fail(tmp_path):
 
 
 def test_bench_needs_signoff_environment(monkeypatch):
-    from catapulse import blocks
-
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert model.main(["bench"]) == 1
+    assert blocks.main(["bench"]) == 1
     with pytest.raises(model.ModelError, match="not set"):
         blocks.Corner()
 
 
 def test_missing_or_failed_measure_fails():
-    from catapulse import blocks
-
     assert blocks.need({"v_h_v": 0.9, "v_l_v": 0.3}, "v_h_v", "v_l_v") == [0.9, 0.3]
     with pytest.raises(model.ModelError, match="v_l_v"):
         blocks.need({"v_h_v": 0.9}, "v_h_v", "v_l_v")

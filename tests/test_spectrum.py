@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from catapulse import model, spectrum
+from catapulse.fit import FitError, damped, damped_peak, damped_spectrum, fit_pulse
 
 AMPLITUDE = -0.23
 F0 = 6.24e9
@@ -29,7 +30,7 @@ def train_energy(table, step=0.05e-12, span=5e-9):
     local = np.arange(0, span, step)
     total = 0.0
     for _, _, amplitude, f0, tau in table:
-        volt = spectrum.damped(local, amplitude, f0, tau, 0.0)
+        volt = damped(local, amplitude, f0, tau, 0.0)
         total += np.trapezoid(volt ** 2, local)
     return total
 
@@ -38,8 +39,8 @@ def train_energy(table, step=0.05e-12, span=5e-9):
 def test_fit_recovers_parameters():
     rng = np.random.default_rng(3)
     time = np.cumsum(rng.uniform(0.5e-12, 3e-12, 1800))
-    volt = spectrum.damped(time, AMPLITUDE, F0, TAU, 0.5e-9)
-    fit = spectrum.fit_pulse(time, volt)
+    volt = damped(time, AMPLITUDE, F0, TAU, 0.5e-9)
+    fit = fit_pulse(time, volt)
     print(f"fit: A {fit['amplitude']:.5f} V, f0 {fit['f0']:.5g} Hz, tau {fit['tau']:.4g} s")
     assert fit["amplitude"] == pytest.approx(AMPLITUDE, rel=5e-3)
     assert fit["f0"] == pytest.approx(F0, rel=1e-3)
@@ -50,22 +51,22 @@ def test_fit_recovers_parameters():
 
 def test_fit_rejects_a_flat_pulse():
     time = np.linspace(0, 3e-9, 500)
-    with pytest.raises(spectrum.SpectrumError):
-        spectrum.fit_pulse(time, 1e-3 * np.exp(-time / 1e-9))
+    with pytest.raises(FitError):
+        fit_pulse(time, 1e-3 * np.exp(-time / 1e-9))
 
 
 def test_peak_in_closed_form():
     time = np.arange(0, 2e-9, 0.01e-12)
-    numeric = np.max(np.abs(spectrum.damped(time, AMPLITUDE, F0, TAU, 0.0)))
-    assert spectrum.damped_peak(AMPLITUDE, F0, TAU) == pytest.approx(numeric, rel=1e-6)
+    numeric = np.max(np.abs(damped(time, AMPLITUDE, F0, TAU, 0.0)))
+    assert damped_peak(AMPLITUDE, F0, TAU) == pytest.approx(numeric, rel=1e-6)
 
 
 @pytest.mark.parametrize("freq", [1e9, 3.1e9, 6.24e9, 10.6e9])
 def test_transform_in_closed_form(freq):
     time = np.arange(0, 6e-9, 0.02e-12)
-    volt = spectrum.damped(time, 1.0, F0, TAU, 0.0)
+    volt = damped(time, 1.0, F0, TAU, 0.0)
     numeric = np.trapezoid(volt * np.exp(-2j * np.pi * freq * time), time)
-    assert spectrum.damped_spectrum(freq, F0, TAU) == pytest.approx(numeric, rel=1e-4)
+    assert damped_spectrum(freq, F0, TAU) == pytest.approx(numeric, rel=1e-4)
 
 
 # Parseval: the PSD over all frequencies holds the train's mean power
@@ -91,7 +92,7 @@ def test_single_line_power_and_place():
     edges, density, _ = spectrum.psd(table, low=line - 5e6, high=line + 5e6)
     level = spectrum.dbm_per_mhz(density)
     home = int(np.flatnonzero((edges <= line) & (edges + spectrum.BIN > line))[0])
-    coefficient = rate * AMPLITUDE * spectrum.damped_spectrum(line, F0, TAU)
+    coefficient = rate * AMPLITUDE * damped_spectrum(line, F0, TAU)
     expected = 10 * np.log10(2 * abs(coefficient) ** 2 / spectrum.LOAD * 1e3)
     print(f"line: {line / 1e9:.6f} GHz, {level[home]:.3f} dBm/MHz, expected {expected:.3f}")
     assert int(np.argmax(level)) == home
@@ -189,7 +190,7 @@ def test_analyse_train_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spectrum, "BUILD", tmp_path)
     (tmp_path / "tt").mkdir()
     time = np.arange(0, 3.2e-9, 1e-12)
-    fit = spectrum.fit_pulse(time, spectrum.damped(time, AMPLITUDE, F0, TAU, 0.5e-9))
+    fit = fit_pulse(time, damped(time, AMPLITUDE, F0, TAU, 0.5e-9))
     write_pulses(tmp_path / "pulses.txt", periodic_train(1000, 0.95e6, jitter=1e-9))
     table = spectrum.read_pulses(tmp_path / "pulses.txt", expected=1000)
     result = spectrum.analyse("tt", table, fit)
@@ -220,7 +221,7 @@ def test_gnss_line_matches_psd_power():
     edges, density, _ = spectrum.psd(table, low=1559e6, high=1611e6)
     k = int(np.searchsorted(edges, top["freq"], side="right")) - 1
     harmonics = np.arange(np.ceil(edges[k] / rate), np.ceil((edges[k] + 1e6) / rate))
-    power = 2 * np.abs(AMPLITUDE * spectrum.damped_spectrum(harmonics * rate, F0, TAU)) ** 2 * rate ** 2 / 50
+    power = 2 * np.abs(AMPLITUDE * damped_spectrum(harmonics * rate, F0, TAU)) ** 2 * rate ** 2 / 50
     assert 10 * np.log10(power.max() / 1e-3) == pytest.approx(top["level"], abs=0.01)
     assert density[k] * 1e6 == pytest.approx(power.sum(), rel=0.05)
 
