@@ -31,7 +31,8 @@ xtank src out load antenna_lc
 .control
 set num_threads=1
 save v(load) v(clk) v(out) v(vdd) v(xcore.base) v(xcore.emitter) v(xcore.vreg) v(xcore.rep)
-save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xqc.qnpn13g2[ic]
+save @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq1c.qnpn13g2[ic] @q.xcore.xq1d.qnpn13g2[ic]
+save @q.xcore.xqc.qnpn13g2[ic]
 
 * resolve the ringing
 * A tighter truncation limit moves FWHM by 4 ps and costs a few CPU seconds.
@@ -44,7 +45,8 @@ tran 0.2n 1.1u
 meas tran vc_max_v max v(out)
 
 * check the impulse stage against the model's stated range
-meas tran ic_peak max @q.xcore.xq1.qnpn13g2[ic]
+let ic_total = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]
+meas tran ic_peak max ic_total
 let ic_peak_ma = 1000*ic_peak
 let vbe = v(xcore.base) - v(xcore.emitter)
 meas tran vbe_peak_v max vbe

@@ -8,33 +8,55 @@ XMNI pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ drives four switch gates o
 XMPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ same, speed is irrelevant at the pd edge rate
 
 * Mirror the Q2 current
-XMP1 base vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit: 200 nA/um at gm/ID 13, gm/gds 460
-XMP2 diode diode vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ two units: Q2 side runs at 2 I_unit for twice the gm on vbp
-XMP3 vbn vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit: feeds the vbn diode with I_unit
+XMP1 base vbp vdd vdd sg13_lv_pmos w=8u l=8u ng=1 $ four units at twice the unit's W and L: Q1 runs at twice the Q2 current, 64 um2
+XMP2 diode diode vdd vdd sg13_lv_pmos w=4u l=8u ng=1 $ two units (unit 1u/4u, 200 nA at gm/ID 13), 32 um2 so the ratio error stays near 1 %
+XMP3 vbn vbp vdd vdd sg13_lv_pmos w=2u l=8u ng=1 $ unit at twice W and L: feeds the vbn diode with I_unit
 
 * Set the delta-Vbe pair
-* Q2 carries twice the current of Q1 in 16 emitters, so the current density ratio is still 8.
-XQ1 base base vss vss npn13G2 Nx=1 $ 200 nA, Vbe 0.62 V at tt, 0.72 V at -40 C
-XQ2A diode base emitter vss npn13G2 Nx=1 $ 25 nA each, one eighth of the Q1 density
-XQ2B diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2C diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2D diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2E diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2F diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2G diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2H diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2I diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2J diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2K diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2L diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2M diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2N diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2O diode base emitter vss npn13G2 Nx=1 $ as XQ2A
-XQ2P diode base emitter vss npn13G2 Nx=1 $ as XQ2A
+* Q1 is four devices at 4 I_unit and Q2 thirty-two at 2 I_unit, so the density ratio is 16 and
+* delta-Vbe is Vt ln 16. Each instance draws its emitter area with a 10 % sigma whatever its Nx,
+* so only separate instances average it: 4 and 32 leave 1.9 % of delta-Vbe, against 4.6 % with
+* a single Q1.
+XQ1A base base vss vss npn13G2 Nx=1 $ 200 nA each, Vbe 0.62 V at tt, 0.72 V at -40 C
+XQ1B base base vss vss npn13G2 Nx=1 $ as XQ1A
+XQ1C base base vss vss npn13G2 Nx=1 $ as XQ1A
+XQ1D base base vss vss npn13G2 Nx=1 $ as XQ1A
+XQ2A1 diode base emitter vss npn13G2 Nx=1 $ 12.5 nA each, one sixteenth of the Q1 density
+XQ2A2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2A8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2B8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2C8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+XQ2D8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
 
 * Degenerate the Q2 emitters
-XR1 emitter middle vss rppd w=0.5u l=152u b=0 $ half of Vt ln 8 / 400 nA, about 79 kohm; rppd for a +-10 % spread
-XR2 middle vss vss rppd w=0.5u l=152u b=0 $ second half
+XR1 emitter middle vss rppd w=0.5u l=202u b=0 $ half of Vt ln 16 / 340 nA, about 105 kohm; rppd for a +-10 % spread
+XR2 middle vss vss rppd w=0.5u l=202u b=0 $ second half
 
 * Make vbn
 XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit NMOS: 200 nA/um at gm/ID 20

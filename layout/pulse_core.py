@@ -12,11 +12,12 @@ MOS = {
     "XMN2": ("nmos", 6.75, 0.13, 3),
     "XMP3": ("pmos", 60.0, 0.13, 24),
     "XMN3": ("nmos", 20.0, 0.13, 8),
-    "XMPT": ("pmos", 3.3, 2.0, 1),
-    "XMNG": ("nmos", 0.5, 8.0, 1),
-    "XMPLV": ("pmos", 1.0, 0.5, 1),
-    "XMNLV": ("nmos", 0.5, 1.0, 1),
-    "XMPFV": ("pmos", 15.0, 0.5, 5),
+    "XMPT": ("pmos", 10.0, 8.0, 1),
+    "XMNG": ("nmos", 1.6, 19.2, 1),
+    "XMNH": ("nmos", 1.6, 25.6, 1),
+    "XMPLV": ("pmos", 4.0, 2.0, 1),
+    "XMNLV": ("nmos", 2.0, 4.0, 1),
+    "XMPFV": ("pmos", 60.0, 2.0, 10),
     "XMPG": ("pmos", 5.0, 1.0, 1),
     "XMPP": ("pmos", 1.0, 0.13, 1),
     "XMPU": ("pmos", 0.5, 0.13, 1),
@@ -24,30 +25,34 @@ MOS = {
     "XMNI": ("nmos", 0.5, 0.5, 1),
     "XMPR1": ("pmos", 1.0, 4.0, 1),
     "XMPR2": ("pmos", 1.0, 4.0, 1),
-    "XMPL": ("pmos", 2.0, 0.5, 1),
-    "XMNL": ("nmos", 0.5, 1.0, 1),
+    "XMPL": ("pmos", 8.0, 2.0, 1),
+    "XMNL": ("nmos", 2.0, 4.0, 1),
     "XMPS": ("pmos", 1.0, 4.0, 1),
-    "XMNS": ("nmos", 0.5, 1.0, 1),
-    "XMPF": ("pmos", 18.0, 0.5, 6),
-    "XMPFS": ("pmos", 1.25, 1.0, 1),
+    "XMNS": ("nmos", 2.0, 4.0, 1),
+    "XMPF": ("pmos", 36.0, 2.0, 6),
+    "XMPFS": ("pmos", 2.5, 2.0, 1),
     "XMPB": ("pmos", 1.0, 4.0, 1),
     "XMNBD": ("nmos", 10.0, 1.0, 4),
-    "XMNB": ("nmos", 3.0, 1.0, 1),
-    "XMND1": ("nmos", 1.0, 0.13, 1),
+    "XMNB": ("nmos", 9.0, 1.0, 3),
+    "XMND1": ("nmos", 2.0, 0.13, 1),
     "XMND2": ("nmos", 0.5, 0.13, 1),
     "XMND3": ("nmos", 0.5, 0.13, 1),
 }
-HBT_NX = {"XQ1": 8, "XQR": 8, "XQC": 1}
-RPPD = {"XRD": (1.0, 2.4), "XRE": (32.0, 0.5)}
-# rhigh: w and l as in the schematic, then the bends and the PCell's l of one stripe
-RHIGH = {"XRG": (0.5, 135.0, 2, 44.45)}
+# HBT rows: each instance is a separate npn13G2 of Nx emitters
+HBT_ROWS = {"XQC": ["XQC"], "XQ1": ["XQ1A", "XQ1B", "XQ1C", "XQ1D"],
+            "XQR": ["XQRA", "XQRB", "XQRC", "XQRD"]}
+HBT_NX = {"XQC": 1, "XQ1": 2, "XQR": 2}
+RPPD = {"XRD": (1.0, 1.0), "XRE": (44.0, 1.0)}
 # MIM plates: (w, l, top plate net, bottom plate net)
 MIM = {
-    "XCD": (10.0, 10.0, "base", "drive"),
-    "XCG": (44.7, 44.7, "vreg", "vss"),
-    "XCB": (44.7, 44.7, "prebias", "vss"),
+    "XCD": (18.0, 18.0, "base", "drive"),
+    "XCG": (52.0, 52.0, "vreg", "vss"),
+    "XCB": (80.0, 80.0, "prebias", "vss"),
     "XCV": (36.5, 36.5, "vdd", "vss"),
 }
+# Split XCB into plates side by side, since MIM.g allows 5625 um2 a device; LVS adds them back
+PLATES = {"XCB": 2}
+PLATE_GAP = 2.0
 
 # Sheet and via resistances from the kit's typical interconnect file
 # (libs.tech/parasitics/itf/sg13g2_typ.itf, RPSQ and RPV)
@@ -148,6 +153,7 @@ class Mos:
         right = max(inner[-1] + 0.16, inner[0] + 0.33)
         self.inner = self.draw("Metal1", inner[0] - 0.17, wf + 0.7, right, wf + 1.1)
         self.inner_x = x + inner[0] + 0.08
+        self.inner_strip = x + inner[0]
         if diode:
             self.draw("Metal1", -0.65, wf + 0.13, -0.25, wf + 1.1)
             self.draw("Metal1", -0.65, wf + 0.7, right, wf + 1.1)
@@ -194,31 +200,57 @@ def riser(x, y):
 # Floor plan
 RAIL_VDD = (47.0, 48.5)
 STRAP = (61.0, 64.0)
-CELL_RIGHT = 138.5
-VSS_EDGE_X = 126.0
+CELL_RIGHT = 181.0
+VSS_EDGE_X = 173.0
 # Keep vbp between quiet nets: a pd track beside it coupled the oscillator's edges onto the
 # mirror gates through about 6 fF. vreg and prebias run left under the drive stack, so they
 # stay below it.
 TRACK = {"vreg": 51.3, "pdb": 52.0, "pd": 52.7, "prebias": 53.4, "vref": 54.1, "vbp": 54.8,
-         "rep": 55.5, "gref": 56.2, "sink": 56.9, "shift": 57.6, "boost": 58.3, "stack": 59.0}
+         "rep": 55.5, "gref": 56.2, "sink": 56.9, "shift": 57.6, "boost": 58.3}
 CHAIN_BAR = 52.7
+# XMP3's well is on vreg, so it stands apart from the vdd wells by NW.b1 and NBL.d
+XMP3_GAP = 3.0
 BIAS_P_Y = 49.5
 BIAS_N_TOP = 59.5
-BIAS_P_LEFT = 30.35
+BIAS_P_LEFT = 32.0
+MIM_TOP = 44.0
 HBT_Y = 71.0
-HBT_X = {"XQC": 23.0, "XQ1": 33.0, "XQR": 61.0}
-PREBIAS_X = 22.35
-BYPASS_X = 60.0
+EMITTER_PITCH = 1.85
+DEVICE_PITCH = 9.55
+HBT_X = {"XQC": 23.0, "XQ1": 33.0, "XQR": 72.2}
+REFERENCE_Y = 66.0
+PREBIAS_X = HBT_X["XQC"] + 0.8
 CLAMP_X = HBT_X["XQC"] - 3.6
-REPLICA_X = HBT_X["XQR"] + (HBT_NX["XQR"] - 1) * 1.85 + 1.55
+
+
+def row_right(name):
+    """Last emitter of an HBT row."""
+    devices = len(HBT_ROWS[name])
+    return HBT_X[name] + (devices - 1) * DEVICE_PITCH + (HBT_NX[name] - 1) * EMITTER_PITCH
+
+
+REPLICA_X = row_right("XQR") + 1.55
 
 print("pulse_core: placing the MIMs")
 mims = {}
-for name, origin in {"XCG": (2.0, -0.7), "XCB": (49.0, -0.7), "XCV": (96.0, 7.5),
-                     "XCD": (8.0, 68.0)}.items():
+for name, origin in {"XCG": (2.0, MIM_TOP - MIM["XCG"][1]),
+                     "XCB": (57.0, MIM_TOP - MIM["XCB"][1]),
+                     "XCV": (142.0, MIM_TOP - MIM["XCV"][1]), "XCD": (0.5, 68.0)}.items():
     w, l, top_net, bottom_net = MIM[name]
-    pcell("cmim", {"w": um(w), "l": um(l)}, *origin)
+    plates = PLATES.get(name, 1)
+    for plate in range(plates):
+        plate_x = origin[0] + plate * (w / plates + PLATE_GAP)
+        pcell("cmim", {"w": um(w / plates), "l": um(l)}, plate_x, origin[1])
     mims[name] = origin
+
+# join the split plates across their gaps
+for name, plates in PLATES.items():
+    w, l = MIM[name][:2]
+    x0, y0 = mims[name]
+    for plate in range(1, plates):
+        gap = x0 + plate * (w / plates + PLATE_GAP) - PLATE_GAP
+        box("TopMetal1", gap - 1.0, y0 + l / 2 - 2.0, gap + PLATE_GAP + 1.0, y0 + l / 2 + 2.0)
+        box("Metal5", gap, y0, gap + PLATE_GAP, y0 + l)
 
 print("pulse_core: placing the inverter chain")
 chain = [("XMP1", "XMN1"), ("XMP2", "XMN2"), ("XMP3", "XMN3")]
@@ -233,9 +265,12 @@ for p_name, n_name in chain:
     nmos = Mos(n_name, x, n_y, True, 56.7 - n_y)
     box("Metal1", x - 0.65, pmos.gate.bottom, x - 0.25, nmos.gate.top)
     stages.append((x, pmos, nmos))
-    x = max(pmos.right, nmos.right) + 1.6
+    x = max(pmos.right, nmos.right) + (XMP3_GAP if p_name == "XMP2" else 1.6)
 chain_right = max(stages[-1][1].right, stages[-1][2].right)
-box("NWell", 3.0, RAIL_VDD[0] - 0.1, chain_right + 0.3, CHAIN_BAR - 0.7)
+xmp2 = stages[1][1]
+xmp3_x, xmp3, _ = stages[-1]
+box("NWell", 3.0, RAIL_VDD[0] - 0.1, xmp2.right + 0.31, CHAIN_BAR - 0.7)
+box("NWell", xmp3_x - 0.31, RAIL_VDD[0] - 0.1, chain_right + 0.31, CHAIN_BAR - 0.7)
 box("Metal1", 3.9, 56.6, chain_right, STRAP[0])
 
 # join each output to the next input
@@ -245,9 +280,7 @@ box("Metal1", 0.3, CHAIN_BAR, stages[0][0] - 0.25, CHAIN_BAR + 0.4)
 label("Metal1", "edge", 1.0, CHAIN_BAR + 0.2)
 
 print("pulse_core: drawing the rails")
-# The rail under XMP3 is cut out and carries vreg to its sources. XMP3's well is tied
-# to vdd through the well it shares with XMP1 and XMP2.
-xmp3_x, xmp3, _ = stages[-1]
+# The rail under XMP3 is cut out and carries vreg to its sources and to its own well's tap
 box("Metal1", 0.0, RAIL_VDD[0], xmp3_x - 0.6, RAIL_VDD[1])
 box("Metal1", xmp3_x - 0.2, RAIL_VDD[0], xmp3.right, RAIL_VDD[1])
 box("Metal1", xmp3.right + 0.4, RAIL_VDD[0], CELL_RIGHT, RAIL_VDD[1])
@@ -260,7 +293,7 @@ box("Metal1", xmp3.right + 0.4, RAIL_VDD[0] - 2.0, xmp3.right + 1.4, RAIL_VDD[0]
 # vss strap
 box("Metal1", 0.0, STRAP[0], CELL_RIGHT, STRAP[1])
 box("Metal2", 0.0, STRAP[0], CELL_RIGHT, STRAP[1])
-for x1, x2 in [(4.0, VSS_EDGE_X - 0.5), (VSS_EDGE_X + 2.5, CELL_RIGHT - 4.0)]:
+for x1, x2 in [(4.0, VSS_EDGE_X - 0.5), (VSS_EDGE_X + 2.5, CELL_RIGHT - 2.0)]:
     cut_array("Via1", x1, STRAP[0], x2, STRAP[1] - 0.8)
 label("Metal1", "vdd", 10.0, sum(RAIL_VDD) / 2)
 
@@ -282,8 +315,7 @@ BIAS_P = [("XMPI", True, False), ("XMPP", True, False), ("XMPU", True, False),
           ("XMPB", True, False), ("XMPS", True, False)]
 BIAS_N = [("XMNI", True, False), ("XMND1", True, False), ("XMNB", False, False),
           ("XMNBD", False, True), ("XMND2", True, False), ("XMNL", True, False),
-          ("XMNS", True, True), ("XMND3", True, False), ("XMNLV", True, False),
-          ("XMNG", False, True)]
+          ("XMNS", True, True), ("XMND3", True, False), ("XMNLV", True, False)]
 
 
 def row(devices, x, y, mirror, rail_reach, free_reach):
@@ -298,13 +330,29 @@ def row(devices, x, y, mirror, rail_reach, free_reach):
 # Free outer bars stop 0.3 um off the rail and 0.6 um off the strap. The NMOS row starts
 # right of the PMOS row, so no stub of one row runs into a stub of the other.
 bias_p, p_right = row(BIAS_P, BIAS_P_LEFT, BIAS_P_Y, False, BIAS_P_Y - RAIL_VDD[1], 0.3)
-bias_n, _ = row(BIAS_N, p_right + 1.7, BIAS_N_TOP, True, STRAP[0] - BIAS_N_TOP + 0.1, 0.5)
+bias_n, n_right = row(BIAS_N, p_right + 1.7, BIAS_N_TOP, True, STRAP[0] - BIAS_N_TOP + 0.1, 0.5)
 box("NWell", BIAS_P_LEFT - 1.0, RAIL_VDD[0] - 0.1, p_right - 0.5, BIAS_P_Y + 1.0)
+assert n_right < CELL_RIGHT - 1.0
+
+print("pulse_core: placing the reference diodes")
+# XMNH's drain strip is on its right, next to XMNG's source strip, so mid joins on Metal1
+reference_x = REPLICA_X + 4.0
+xmnh = Mos("XMNH", reference_x, REFERENCE_Y, False, REFERENCE_Y - STRAP[1] + 0.1, diode=True)
+xmng = Mos("XMNG", xmnh.right + 1.65, REFERENCE_Y, False, 0.5, diode=True)
+box("Metal1", xmnh.inner_strip, xmng.outer.bottom, xmnh.inner_strip + 0.16, REFERENCE_Y + 0.2)
+box("Metal1", xmnh.inner_strip, xmng.outer.bottom, xmng.outer.right, xmng.outer.top)
+vref_x = xmng.inner_x
 
 # tap the substrate and the wells
-for x1, x2 in [(4.0, 31.0), (34.0, 64.0), (66.0, 96.0), (98.0, 128.0), (130.0, 135.5)]:
-    pcell("ptap1", {"w": um(x2 - x1), "l": um(1.0)}, x1, 62.0)
-for x1, x2 in [(4.0, 12.0), (BIAS_P_LEFT, 54.0), (56.0, 75.0), (77.0, p_right - 1.0)]:
+# Leave 2 um between the ntap1 pieces, which keeps their nBuLay 1.5 um apart (NBL.b)
+for x1 in range(4, int(CELL_RIGHT) - 4, 32):
+    pcell("ptap1", {"w": um(min(30.0, CELL_RIGHT - 3.0 - x1)), "l": um(1.0)}, x1, 62.0)
+ntaps = [(4.0, 10.0), (xmp3_x + 0.5, xmp3.right - 0.5)]
+x1 = BIAS_P_LEFT
+while x1 < p_right - 3.0:
+    ntaps.append((x1, min(x1 + 20.0, p_right - 1.0)))
+    x1 += 22.0
+for x1, x2 in ntaps:
     pcell("ntap1", {"w": um(x2 - x1), "l": um(1.0)}, x1, 47.25)
 
 # route the bias nets on the Metal3 tracks
@@ -325,14 +373,13 @@ taps = {
               (bias_n["XMND2"], "inner")],
     "pdb": [(bias_p["XMPI"], "inner"), (bias_p["XMPP"], "gate"), (bias_p["XMPU"], "gate"),
             (bias_n["XMNI"], "inner")],
-    "stack": [(bias_n["XMNG"], "outer")],
-    "vref": [(bias_p["XMPT"], "inner"), (bias_p["XMPLV"], "outer"), (bias_n["XMNG"], "gate")],
+    "vref": [(bias_p["XMPT"], "inner"), (bias_p["XMPLV"], "outer")],
     "gref": [(bias_p["XMPLV"], "gate"), (bias_p["XMPU"], "inner"), (bias_p["XMPFV"], "gate"),
              (bias_n["XMNLV"], "inner")],
 }
 # Metal4 columns land on their tracks through Via3
-risers = {"vreg": [CLAMP_X], "prebias": [BYPASS_X], "rep": [REPLICA_X],
-          "stack": [bias_n["XMNG"].outer_x]}
+BYPASS_X = bias_p["XMPL"].inner_x
+risers = {"vreg": [CLAMP_X], "prebias": [BYPASS_X], "rep": [REPLICA_X], "vref": [vref_x]}
 for net, terminals in taps.items():
     xs = []
     for device, terminal in terminals:
@@ -364,21 +411,32 @@ box("Metal4", booster.outer_x - 0.2, sum(RAIL_VDD) / 2, booster.outer_x + 0.2, c
 stack("Metal1", "Metal4", booster.outer_x - 0.2, sum(RAIL_VDD) / 2 - 0.2,
       booster.outer_x + 0.2, sum(RAIL_VDD) / 2 + 0.2)
 
+# take vref down from XMNG to its track
+stack("Metal1", "Metal4", vref_x - 0.2, centre_y(xmng.inner) - 0.2,
+      vref_x + 0.2, centre_y(xmng.inner) + 0.2)
+box("Metal4", vref_x - 0.2, TRACK["vref"], vref_x + 0.2, centre_y(xmng.inner))
+
 print("pulse_core: placing the impulse stage")
-for name, x in HBT_X.items():
-    pcell("npn13G2", {"Nx": HBT_NX[name]}, x, HBT_Y)
+for group, devices in HBT_ROWS.items():
+    for index, name in enumerate(devices):
+        pcell("npn13G2", {"Nx": HBT_NX[group]}, HBT_X[group] + index * DEVICE_PITCH, HBT_Y)
 q1 = HBT_X["XQ1"]
 qr = HBT_X["XQR"]
 qc = HBT_X["XQC"]
-pitch = 1.85
-q1_right = q1 + (HBT_NX["XQ1"] - 1) * pitch
+q1_right = row_right("XQ1")
 
-# R_E under the emitter, its low end in the strap
+# join the bases and the collectors of each row across its gaps
+for group in ("XQ1", "XQR"):
+    box("Metal1", HBT_X[group] - 0.975, HBT_Y - 1.26, row_right(group) + 0.975, HBT_Y - 1.02)
+    box("Metal1", HBT_X[group] - 0.925, HBT_Y + 1.02, row_right(group) + 0.925, HBT_Y + 1.46)
+
+# R_E under the emitters, its low end in the strap
 # R_D's clearance fixes R_E's left end, so R_E runs past XQ1 to the right, toward XQR.
 re_w, re_l = RPPD["XRE"]
 re_x = q1 - 6.525
 re_y = STRAP[1] + 0.3
 pcell("rppd", {"w": um(re_w), "l": um(re_l), "b": 0}, re_x, re_y)
+assert re_x + re_w + 0.5 < qr - 0.925
 pad = (re_x + 0.02, re_y + re_l + 0.13, re_x + re_w - 0.02, 67.4)
 box("Metal1", *pad)
 vias = cut_array("Via1", *pad)
@@ -387,15 +445,16 @@ sheet = (q1 - 0.925, pad[1], q1_right + 0.925, HBT_Y + 0.77)
 box("Metal2", *sheet)
 
 # sum the emitter path
-# The sheet is taken at the emitter's width over its whole length, although R_E's pad is
-# wider, so the Metal2 term is an upper bound.
+# The sheet is taken at the emitters' own width over its whole length, although it spans the
+# gaps between the devices too, so the Metal2 term is an upper bound.
+emitter_width = len(HBT_ROWS["XQ1"]) * HBT_NX["XQ1"] * EMITTER_PITCH
 emitter_centre = HBT_Y
 via_centre = (pad[1] + pad[3]) / 2
 pin_centre = re_y + re_l + 0.28
 low_pin_centre = re_y - 0.28
 vss_label_y = sum(STRAP) / 2
 path = [
-    ("Metal2 sheet", SHEET["Metal2"] * (emitter_centre - via_centre) / (sheet[2] - sheet[0])),
+    ("Metal2 sheet", SHEET["Metal2"] * (emitter_centre - via_centre) / emitter_width),
     ("%d Via1" % vias, VIA1_OHM / vias),
     ("Metal1 pad", SHEET["Metal1"] * (via_centre - pin_centre) / (pad[2] - pad[0])),
     ("Metal1 strap", SHEET["Metal1"] * (low_pin_centre - vss_label_y) / (pad[2] - pad[0])),
@@ -408,44 +467,16 @@ label("Metal1", "vss", re_x + re_w / 2, vss_label_y)
 # collector short, out on the collector bar
 box("Metal2", q1 - 0.925, HBT_Y + 1.02, q1_right + 0.925, HBT_Y + 1.46)
 cut_array("Via1", q1 - 0.925, HBT_Y + 1.02 - 0.025, q1_right + 0.925, HBT_Y + 1.46 + 0.025)
-label("Metal1", "out", q1 + (HBT_NX["XQ1"] - 1) * pitch / 2, HBT_Y + 1.24)
+label("Metal1", "out", (q1 + q1_right) / 2, HBT_Y + 1.24)
 
 print("pulse_core: drawing the replica")
-qr_right = qr + (HBT_NX["XQR"] - 1) * pitch
+qr_right = row_right("XQR")
 box("Metal2", qr - 0.925, STRAP[1] - 0.5, qr_right + 0.925, HBT_Y + 0.77)
 box("Metal1", qr_right + 0.925, HBT_Y - 1.26, qr_right + 1.9, HBT_Y - 1.02)
 box("Metal1", qr_right + 0.875, HBT_Y + 1.02, qr_right + 1.9, HBT_Y + 1.46)
 box("Metal1", qr_right + 1.2, HBT_Y - 1.26, qr_right + 1.9, HBT_Y + 1.46)
 stack("Metal1", "Metal4", REPLICA_X - 0.35, HBT_Y - 0.6, REPLICA_X + 0.35, HBT_Y + 0.6)
 box("Metal4", REPLICA_X - 0.35, TRACK["rep"] - 0.2, REPLICA_X + 0.35, HBT_Y + 0.6)
-
-print("pulse_core: folding the reference resistor")
-# The PCell's l is one stripe. The model counts each bend as 2 w / 1.85 + 0.18 um and Magic
-# as 2 w + 0.18 um, so the stripe is chosen to keep both within 1 % of the schematic's l.
-rg_w, rg_l, rg_bends, rg_stripe = RHIGH["XRG"]
-model_l = (rg_bends + 1) * rg_stripe + rg_bends * (2 / 1.85 * (rg_w - 0.04) + 0.18)
-magic_l = (rg_bends + 1) * rg_stripe + rg_bends * (2 * rg_w + 0.18)
-print("pulse_core: XRG length %.2f um in the model, %.2f um in Magic, %.0f um wanted"
-      % (model_l, magic_l, rg_l))
-assert abs(model_l / rg_l - 1) < 0.01 and abs(magic_l / rg_l - 1) < 0.01
-
-# lay XRG above the strap, its stack end over XMNG
-stack_x = bias_n["XMNG"].outer_x
-rg_y = STRAP[1] + 1.2
-rg_cell = pcell("rhigh", {"w": um(rg_w), "l": um(rg_stripe), "b": rg_bends},
-                stack_x - 0.28, rg_y, 90)
-rg_trans = pya.DCplxTrans(1.0, 90, False, stack_x - 0.28, rg_y)
-rg_pins = sorted((rg_trans * shape.dbbox()
-                  for shape in rg_cell.shapes(layout.layer(*LAYER["Metal1"])).each()),
-                 key=lambda pin: pin.left)
-stack_pin, vss_pin = rg_pins[-1], rg_pins[0]
-stack("Metal1", "Metal4", stack_x - 0.2, centre_y(stack_pin) - 0.2,
-      stack_x + 0.2, centre_y(stack_pin) + 0.2)
-box("Metal4", stack_x - 0.2, TRACK["stack"], stack_x + 0.2, centre_y(stack_pin))
-
-# drop the vss end into the strap
-box("Metal1", vss_pin.left - 1.2, vss_pin.bottom, vss_pin.right, vss_pin.top)
-box("Metal1", vss_pin.left - 1.2, STRAP[1] - 0.5, vss_pin.left - 0.8, vss_pin.top)
 
 print("pulse_core: drawing the base node")
 # XQ1 base out to the left, into the Metal2 patch that holds the clamp emitter
@@ -471,11 +502,12 @@ box("Metal1", rd_base_x - 0.2, rd_y + 0.1, rd_base_x + 0.2, rd_y + 0.9)
 cut_array("Via1", rd_base_x - 0.2, rd_y + 0.1, rd_base_x + 0.2, rd_y + 0.9)
 
 print("pulse_core: drawing the pre-bias node")
-box("Metal1", rd_pre_x - 0.25, rd_y + 0.1, qc - 0.4, HBT_Y - 1.02)
+box("Metal1", rd_pre_x - 0.25, rd_y + 0.1, rd_pre_x + 0.25, HBT_Y - 1.02)
 stack("Metal1", "Metal3", PREBIAS_X - 0.35, rd_y + 1.2, PREBIAS_X + 0.35, rd_y + 2.4)
 box("Metal3", PREBIAS_X - 0.25, TRACK["prebias"] - 0.2, PREBIAS_X + 0.25, rd_y + 2.4)
 
 print("pulse_core: tying the clamp collector to vreg")
+assert xmp3_x + 0.4 < CLAMP_X < xmp3.right - 0.6
 clamp = (CLAMP_X - 0.6, CLAMP_X + 0.6)
 box("Metal1", clamp[0], HBT_Y + 1.01, qc, HBT_Y + 1.25)
 stack("Metal1", "Metal4", clamp[0], HBT_Y + 0.5, clamp[1], HBT_Y + 1.7)
@@ -484,20 +516,19 @@ stack("Metal1", "Metal4", clamp[0], RAIL_VDD[0], clamp[1], RAIL_VDD[1])
 
 print("pulse_core: joining the MIM plates")
 # top plates out on TopMetal1, down through a stack
-xcg_x, xcg_y = mims["XCG"]
-box("TopMetal1", 16.0, xcg_y + 40.0, 18.0, RAIL_VDD[1])
+box("TopMetal1", 16.0, MIM_TOP - 4.0, 18.0, RAIL_VDD[1])
 stack("Metal1", "TopMetal1", 16.0, 46.4, 18.0, RAIL_VDD[1])
-xcb_x, xcb_y = mims["XCB"]
-box("TopMetal1", BYPASS_X - 1.0, xcb_y + 40.0, BYPASS_X + 1.0, 46.8)
+box("TopMetal1", BYPASS_X - 1.0, MIM_TOP - 4.0, BYPASS_X + 1.0, 46.8)
 stack("Metal4", "TopMetal1", BYPASS_X - 1.0, 45.0, BYPASS_X + 1.0, 46.8)
 box("Metal4", BYPASS_X - 0.2, 45.0, BYPASS_X + 0.2, TRACK["prebias"])
-xcv_x, xcv_y = mims["XCV"]
-box("TopMetal1", 112.0, xcv_y + 34.0, 114.0, RAIL_VDD[1])
-stack("Metal1", "TopMetal1", 112.0, 46.4, 114.0, RAIL_VDD[1])
+xcv_x = mims["XCV"][0]
+box("TopMetal1", xcv_x + 12.0, MIM_TOP - 2.5, xcv_x + 14.0, RAIL_VDD[1])
+stack("Metal1", "TopMetal1", xcv_x + 12.0, 46.4, xcv_x + 14.0, RAIL_VDD[1])
 
 # bottom plates joined on Metal5 and up to the strap at both edges
-box("Metal5", 47.0, 10.0, 48.7, 30.0)
-box("Metal5", 94.0, 10.0, 95.7, 30.0)
+for name in ("XCG", "XCB"):
+    right = mims[name][0] + MIM[name][0] + (PLATES.get(name, 1) - 1) * PLATE_GAP
+    box("Metal5", right, 10.0, right + 3.0, 30.0)
 for x1 in (1.4, VSS_EDGE_X):
     box("Metal5", x1, 38.0, x1 + 2.0, STRAP[1] - 0.5)
     stack("Metal2", "Metal5", x1, STRAP[0] + 0.5, x1 + 2.0, STRAP[1] - 0.5)
