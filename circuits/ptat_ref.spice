@@ -8,9 +8,9 @@ XMNI pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ drives four switch gates o
 XMPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ same, speed is irrelevant at the pd edge rate
 
 * Mirror the Q2 current
-XMP1 base vbp vdd vdd sg13_lv_pmos w=8u l=8u ng=1 $ four units at twice the unit's W and L: Q1 runs at twice the Q2 current, 64 um2
-XMP2 diode diode vdd vdd sg13_lv_pmos w=4u l=8u ng=1 $ two units (unit 1u/4u, 200 nA at gm/ID 13), 32 um2 so the ratio error stays near 1 %
-XMP3 vbn vbp vdd vdd sg13_lv_pmos w=2u l=8u ng=1 $ unit at twice W and L: feeds the vbn diode with I_unit
+XMP1 base vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ four units: Q1 runs at twice the Q2 current
+XMP2 diode diode vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ two units: unit 200 nA/um at gm/ID 13, gm/gds 460
+XMP3 vbn vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit: feeds the vbn diode with I_unit
 
 * Set the delta-Vbe pair
 * Q1 is four devices at 4 I_unit and Q2 thirty-two at 2 I_unit, so the density ratio is 16 and
@@ -67,13 +67,13 @@ XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit NMOS: 200 nA/um at gm/ID
 XMP4 kick base limit vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate, 0.15 um2 on the base node
 XMP7 limit vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ caps the pull-up near 0.29 uA with the core off
 XMN4 kick vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit mirror: sinks I_unit and outpulls XMP4 once vbn is up
-XMN5 vbp kick start vss sg13_lv_nmos w=0.15u l=4u ng=1 $ about 5 uA from vbp, weak to limit the overshoot
+XMN5 vbp kick start vss sg13_lv_nmos w=0.15u l=8u ng=1 $ about 2.5 uA from vbp; at l=4u the overshoot held vref high for the first pulse
 XMN6 start pdb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ enable in series, blocks the start path in power-down
 
 * Hold vbp to vdd
 * The kick pulls vbp far below its final level when the only gates on it are the consumers',
 * and the loop then recovers slowly from the undershoot at -40 C.
-XCF vbp vdd cap_cmim w=12u l=12u $ 0.22 pF; 0.1 pF left slow_cold at 0.80 us and 0.6 pF slowed every corner to 0.76 to 1.04 us
+XCF vbp vdd cap_cmim w=8u l=8u $ 0.1 pF; with the weaker kick 0.22 pF slowed slow_cold to 0.84 us
 
 * Turn the mirrors off in power-down
 XMP6 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ pulls vbp and every consumer gate to vdd

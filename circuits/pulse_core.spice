@@ -14,16 +14,16 @@ XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only 
 * tracks the inverters' process, and their overdrive gives about +0.8 mV/K, which the hotter
 * HBT needs for the same peak. No resistor carries the current, so vref moves only with the
 * overdrive's share of the current's mismatch.
-XMPT vref vbp vdd vdd sg13_lv_pmos w=10u l=8u ng=1 $ five units at twice the reference's W and L, 80 um2 for 0.25 mV of vth sigma
+XMPT vref vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 $ five units; larger gates on vbp slowed the reference start-up past 1.5 us
 XMNG vref vref mid vss sg13_lv_nmos w=1.6u l=19.2u ng=1 $ upper diode, 31 um2; 0.42 to 0.50 V with body effect
 XMNH mid mid vss vss sg13_lv_nmos w=1.6u l=25.6u ng=1 $ lower diode, 41 um2; 0.38 to 0.48 V, vref 0.76 V at fast_hot -40 C to 0.94 V at slow_mixed 85 C
 
 * buffer vref onto vreg
 * A PMOS shift down and a PMOS follower back up, as for the pre-bias, so vreg sinks the excess
 * of its 3 uA pull-up within nanoseconds and sits within 10 mV of vref.
-XMPLV gref gref vref vdd sg13_lv_pmos w=4u l=2u ng=1 $ 200 nA; 8 um2 against the follower's offset
+XMPLV gref gref vref vdd sg13_lv_pmos w=2u l=1u ng=1 $ 200 nA, 2 um2 against the follower's offset
 XMNLV gref sink vss vss sg13_lv_nmos w=2u l=4u ng=1 $ unit sink, 8 um2
-XMPFV vss gref vreg vdd sg13_lv_pmos w=60u l=2u ng=10 $ 3 uA at the density of XMPLV
+XMPFV vss gref vreg vdd sg13_lv_pmos w=30u l=1u ng=5 $ 3 uA at the density of XMPLV; at 60u/2u its gate held vreg 0.4 V high at the first pulse
 XMPG vreg vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ about 3 uA; l=1u keeps its gate off vbp, which slowed the reference start-up to 0.95 us at 10u/2u
 XCG vreg vss cap_cmim w=52u l=52u $ 4.1 pF; C_d's charge droops it by about 0.1 V at each drive edge
 
@@ -75,7 +75,7 @@ XMNS sink sink vss vss sg13_lv_nmos w=2u l=4u ng=1 $ sink diode, 8 um2
 * A PMOS follower needs no gate above vdd, where an NMOS follower from Vbe plus Vgs ran the
 * replica mirror out of headroom at -40 C and 1.08 V.
 XMPF vss shift prebias vdd sg13_lv_pmos w=36u l=2u ng=6 $ 0.9 uA at tt, near XMPL's density; the pre-bias sits about 10 mV above rep
-XMPFS prebias vbp vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 $ 0.9 uA pull-up at tt, 5 um2
+XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ 0.9 uA pull-up at tt, short to keep its gate off vbp
 * The kit allows at most 5625 um2 a MIM, so the bypass is two plates.
 XCBA prebias vss cap_cmim w=40u l=80u $ 4.8 pF; with XCBB 9.6 pF of bypass, 20 C_d
 XCBB prebias vss cap_cmim w=40u l=80u $ as XCBA

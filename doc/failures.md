@@ -45,6 +45,14 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **The reference start-up slowed to 0.95 us at slow_cold.** The rail's mirrors at l = 2 um (10/2 um for the follower's pull-up) doubled the gate area on vbp, and the reference took 0.91 us at tt and 0.95 us at slow_cold to settle within 5 %. The two mirrors that only bias a follower (XMPG and XMPFS) are now at l = 1 um, which gives 0.74 us at tt. The mirror that sets vref stays at l = 2 um, because at 1 um its current fell at -40 C and the peak at ss, -40 C with fast passives fell to 86 mV.
 
+**The pulse followed the reference current's mismatch.** The rail was a long NMOS diode over 370 kohm of rhigh, fed from vbp, so it carried the reference current's mismatch through I R, and the stage turned about 2 mV of peak out of each mV of rail. 30 fixed-seed samples of the pulse bench on the schematic at fast_hot, -40 C, 1.32 V (`signoff sim` with `--samples 30`) gave a mean of 133.1 mV and a sigma of 47.3 mV, with vref's sigma at 41 mV. Four attempts followed, each on 30 samples of the pulse bench on the schematic at slow_mixed, 85 C, 1.08 V, the weakest case.
+- An ideal rail swept from 0.7 to 1.0 V showed where the gain came from. The old stage needed the spike to clear a turn-on gap of about 0.7 V of rail, so the peak rose from 5 to 140 mV between 0.70 and 0.85 V at slow_mixed. C_d raised to 486 fF and R_E cut to about 9 ohm put the spike well past the gap and brought the gain down to 0.4 to 0.7 mV per mV. Tying XMP3's well to vreg took out its body effect against vdd.
+- The rhigh resistor was replaced by a second NMOS diode. Two stacked diodes (1.6/19.2 over 1.6/25.6 um) at five units give vref 0.76 V at fast_hot, -40 C and 0.94 V at slow_mixed, 85 C, with their own overdrive's +0.8 mV/K. The bias devices of the buffer and the pre-bias shift went to 5 to 120 um2. Mean 120.4 mV, sigma 9.2 mV, mean less three sigma 92.6 mV. vref still followed vbp (correlation -0.96), whose sigma was 6.4 mV.
+- ptat_ref's Q1 became four separate devices and Q2 thirty-two, at a density ratio of 16. Mean 117.1 mV, sigma 7.3 mV, 95.1 mV. vbp's sigma fell to 2.0 mV, and what the rail and pre-bias left was the area draw of the single XQ1 and XQR (Nx=8) and the 0.5 um length of R_E.
+- XQ1 and XQR became four Nx=2 devices each, and R_E 44/1 um. Mean 130.7 mV, sigma 5.7 mV, 113.4 mV. This went in.
+
+**The larger mirrors slowed the reference and the first pulse came out too strong.** The first cut of the change also doubled W and L of ptat_ref's mirrors and of XMPT, for matching. The gate area on vbp rose about tenfold, the reference took 1.56 to 2.18 us to settle within 5 % on the schematic, and vref, set by the diodes' overdrive, followed the start-up overshoot of the current up to 1.2 V. The first pulse in the tx bench reached 404 mV at fast_hot with the collector at 1.652 V. The mirrors went back to the unit's size, the kick device to 0.15/8 um, and the vbp filter to 0.1 pF, which gives 0.58 to 0.77 us. The follower's gate had 120 um2 on a 200 nA sink, which held vreg 80 mV above vref at the first edge; a 30/1 um follower on a 400 nA shift tracks it, and the collector through the train stays at 1.46 V at fast_hot and fast_mixed.
+
 ## Layout
 
 **The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
