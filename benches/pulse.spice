@@ -15,7 +15,8 @@ Rpd pdsource pd 1k
 xref vdd 0 pd vbp vbn ptat_ref
 xosc vdd 0 pd vbp vbn clk relax_osc
 xchain vdd 0 clk edge edge_chain
-xcore vdd 0 pd vbp edge out pulse_core
+xcore vdd 0 pd vbp edge collector pulse_core
+Vcollector out collector 0
 xtank src out load antenna_lc
 
 * guide the reference to its running state
@@ -31,8 +32,7 @@ xtank src out load antenna_lc
 .control
 set num_threads=1
 save v(load) v(clk) v(out) v(vdd) v(xcore.base) v(xcore.emitter) v(xcore.vreg) v(xcore.rep)
-save @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq1c.qnpn13g2[ic] @q.xcore.xq1d.qnpn13g2[ic]
-save @q.xcore.xqc.qnpn13g2[ic]
+save i(vcollector) @q.xcore.xqc.qnpn13g2[ic]
 
 * resolve the ringing
 * A tighter truncation limit moves FWHM by 4 ps and costs a few CPU seconds.
@@ -45,8 +45,10 @@ tran 0.2n 1.1u
 meas tran vc_max_v max v(out)
 
 * check the impulse stage against the model's stated range
-let ic_total = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]
-meas tran ic_peak max ic_total
+* The four XQ1 devices are parallel, so the extracted netlist renumbers them and no device
+* name reaches them. Their summed collector current is read at the core's out port, which
+* also carries the out node's own capacitance.
+meas tran ic_peak max i(vcollector)
 let ic_peak_ma = 1000*ic_peak
 let vbe = v(xcore.base) - v(xcore.emitter)
 meas tran vbe_peak_v max vbe
