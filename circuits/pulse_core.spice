@@ -15,7 +15,7 @@ XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only 
 * HBT needs for the same peak. No resistor carries the current, so vref moves only with the
 * overdrive's share of the current's mismatch.
 XMPT vref vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 $ five units; larger gates on vbp slowed the reference start-up past 1.5 us
-XMNG vref vref mid vss sg13_lv_nmos w=1.6u l=19.2u ng=1 $ upper diode, 31 um2; 0.42 to 0.50 V with body effect
+XMNG vref vref mid vss sg13_lv_nmos w=1.6u l=22u ng=1 $ upper diode, 35 um2; 0.43 to 0.52 V with body effect. At 19.2u the weakest case under mismatch sat at 100.0 mV extracted
 XMNH mid mid vss vss sg13_lv_nmos w=1.6u l=25.6u ng=1 $ lower diode, 41 um2; 0.38 to 0.48 V, vref 0.76 V at fast_hot -40 C to 0.94 V at slow_mixed 85 C
 
 * buffer vref onto vreg
