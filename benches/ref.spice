@@ -38,6 +38,11 @@ Vprobe meter 0 0
 * Start in power-down with the Schmitt output low and C_t empty
 .ic v(xosc.so)=0 v(xosc.ct)=0
 
+* Guide the operating point to the power-down state
+* At fast_mixed, -40 C the cold HBTs of the reference stalled gmin and source stepping from
+* zero, so the mirror gates and the Q1 base get their power-down levels. In run 2 start_v is 0.
+.nodeset v(vbp)={start_v} v(vbn)=0 v(xref.xcore.base)=0
+
 .control
 set num_threads=1
 save i(vprobe) i(vcell)

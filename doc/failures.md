@@ -63,6 +63,8 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **The ref bench counted picosecond spikes as an unsettled reference.** On the extracted core at fast_mixed, the probe current showed spikes of up to 6 % at each clk edge of the oscillator, lasting a few tens of ps, while vbp moved 0.25 mV, which changes a unit mirror's current by about 0.6 %. The spikes are the probe's own channel charge, returned as pd and vdd are kicked, and on the schematic they were 2.3 %. The bench's meter now sees the probe current through a 10 ns low-pass (1 kohm and 10 pF), so the figure counts the mirror current and not the probe's charge. Start-up is 0.68 to 0.80 us on the extracted core.
 
+**The ref bench's operating point failed at fast_mixed.** With the reference at four Q1 and thirty-two Q2 devices and the extracted core of the longer rail diode, gmin stepping, source stepping and the transient fallback all failed in run 1, which starts in power-down at -40 C, and the start-up row had no value there. The bench now gives vbp, vbn and the Q1 base their power-down levels with .nodeset (vbp at start_v, so run 2 starts from 0 V too), and every corner converges, at 0.69 to 0.84 us.
+
 **The ref bench fell back to a transient operating point at slow_cold.** It held two copies of the reference, one in power-down and one at 0 V, and ngspice's gmin and source stepping failed on the pair at -40 C. The bench now runs one copy twice, with the supply ramp and the pd level set by alterparam, and both operating points converge.
 
 **The sleep bench lost its measures after the second run.** Vectors made before `reset` stay in the first run's plot, so the measurement window was empty, and a `find at` the last time point fell outside the run by rounding. The times now pass through variables, and the capacitor voltage is the run's last sample.
