@@ -11,12 +11,12 @@ XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only 
 
 * set the drive rail level
 * vref is two stacked NMOS diodes fed with five reference units. Their Vt sets the level and
-* tracks the inverters' process, and their overdrive gives about +0.8 mV/K, which the hotter
+* tracks the inverters' process, and their overdrive gives about +0.7 mV/K, which the hotter
 * HBT needs for the same peak. No resistor carries the current, so vref moves only with the
 * overdrive's share of the current's mismatch.
 XMPT vref vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=1 $ five units; larger gates on vbp slowed the reference start-up past 1.5 us
-XMNG vref vref mid vss sg13_lv_nmos w=1.6u l=22u ng=1 $ upper diode, 35 um2; 0.43 to 0.52 V with body effect. At 19.2u the weakest case under mismatch sat at 100.0 mV extracted
-XMNH mid mid vss vss sg13_lv_nmos w=1.6u l=25.6u ng=1 $ lower diode, 41 um2; 0.38 to 0.48 V, vref 0.76 V at fast_hot -40 C to 0.94 V at slow_mixed 85 C
+XMNG vref vref mid vss sg13_lv_nmos w=1.6u l=22u ng=1 $ upper diode, 35 um2; 0.40 to 0.51 V with body effect. At 19.2u the weakest case under mismatch sat at 100.0 mV extracted
+XMNH mid mid vss vss sg13_lv_nmos w=1.6u l=25.6u ng=1 $ lower diode, 41 um2; 0.37 to 0.47 V, vref 0.77 V at fast_hot -40 C to 0.98 V at slow_mixed 85 C
 
 * buffer vref onto vreg
 * A PMOS shift down and a PMOS follower back up, as for the pre-bias, so vreg sinks the excess
@@ -25,7 +25,7 @@ XMPLV gref gref vref vdd sg13_lv_pmos w=2u l=1u ng=1 $ 200 nA, 2 um2 against the
 XMNLV gref sink vss vss sg13_lv_nmos w=2u l=4u ng=1 $ unit sink, 8 um2
 XMPFV vss gref vreg vdd sg13_lv_pmos w=30u l=1u ng=5 $ 3 uA at the density of XMPLV; at 60u/2u its gate held vreg 0.4 V high at the first pulse
 XMPG vreg vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ about 3 uA; l=1u keeps its gate off vbp, which slowed the reference start-up to 0.95 us at 10u/2u
-XCG vreg vss cap_cmim w=52u l=52u $ 4.1 pF; C_d's charge droops it by about 0.1 V at each drive edge
+XCG vreg vss cap_cmim w=52u l=52u $ 4.1 pF; C_d's charge droops it by 0.11 V at each drive edge at tt
 
 * precharge vreg in power-down
 * vreg starts from vdd and the follower pulls it down after enable, because the 3 uA pull-up
@@ -51,7 +51,7 @@ XQC vreg prebias base vss npn13G2 Nx=1 $ smallest device; adds 3 fF to the base
 * fire the impulse stage
 * Four separate Nx=2 devices, because the kit draws each instance's emitter area with a 10 %
 * sigma whatever its Nx; four halve the current's spread from that draw.
-XQ1A out base emitter vss npn13G2 Nx=2 $ 13 to 22 mA peak together over the corners and limits on the schematic, within the model's 24 mA
+XQ1A out base emitter vss npn13G2 Nx=2 $ 13.5 to 22.6 mA peak together over the corners and limits on the schematic (21.9 mA extracted), within the model's 24 mA
 XQ1B out base emitter vss npn13G2 Nx=2 $ as XQ1A
 XQ1C out base emitter vss npn13G2 Nx=2 $ as XQ1A
 XQ1D out base emitter vss npn13G2 Nx=2 $ as XQ1A
@@ -74,7 +74,7 @@ XMNS sink sink vss vss sg13_lv_nmos w=2u l=4u ng=1 $ sink diode, 8 um2
 * follow back up onto the pre-bias node
 * A PMOS follower needs no gate above vdd, where an NMOS follower from Vbe plus Vgs ran the
 * replica mirror out of headroom at -40 C and 1.08 V.
-XMPF vss shift prebias vdd sg13_lv_pmos w=36u l=2u ng=6 $ 0.9 uA at tt, near XMPL's density; the pre-bias sits about 10 mV above rep
+XMPF vss shift prebias vdd sg13_lv_pmos w=36u l=2u ng=6 $ 0.9 uA at tt, near XMPL's density; the pre-bias sits within 25 mV of rep
 XMPFS prebias vbp vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1 $ 0.9 uA pull-up at tt, short to keep its gate off vbp
 * The kit allows at most 5625 um2 a MIM, so the bypass is two plates.
 XCBA prebias vss cap_cmim w=40u l=80u $ 4.8 pF; with XCBB 9.6 pF of bypass, 20 C_d
