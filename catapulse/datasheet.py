@@ -47,6 +47,7 @@ class Line:
 SECTIONS = [
     ("Pulse at the 50 ohm load", [
         Line("peak voltage", "row:peak"),
+        Line("peak voltage under mismatch, mean less and plus three sigma", "row:peak_mismatch"),
         Line("envelope FWHM", "row:fwhm"),
         Line("energy in 3.1 to 10.6 GHz", "row:inband"),
     ]),

@@ -19,7 +19,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# Draw the cell at about 6 pixels per um, which keeps the PNG small
+# Draw the cell 800 pixels wide, which keeps the PNG small
 box = view.active_cellview().cell.dbbox()
 width = 800
 height = int(width * box.height() / box.width())
