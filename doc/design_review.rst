@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. A review of the drawn core and the model, by reading and by fixed-seed mismatch runs of single benches on the extracted core, added findings 27 to 32. Findings 27 to 31 led to the rail of stacked NMOS diodes, the averaged HBTs of the reference and the impulse stage, and the mended sleep bench; their figures come from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, on the extracted pulse_core. Finding 32 belongs to the antenna-feed model, which is not built yet and stands in signoff/pending. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,33 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - slow_mixed sits at 85 C and 1.08 V with slow devices and the weak passives.
      - function and first_pulse at slow_mixed
+   * - 27
+     - The pulse followed the reference current's mismatch. The rail was that current through 370 kohm of rhigh, and the stage turned about 2.3 mV of peak out of each mV of rail, so 21 samples at fast_hot, -40 C, 1.32 V spread from 52.2 to 184.1 mV on the extracted core.
+     - serious
+     - The rail is two stacked NMOS diodes (1.6/22 and 1.6/25.6 um) fed with five reference units, so no resistor carries the current. ptat_ref's Q1 is four separate devices and Q2 thirty-two, at a density ratio of 16. XQ1 and the replica are four Nx=2 devices each, and the bias devices of the buffer and the pre-bias shift are sized for area. C_d of 486 fF and R_E of 6.7 ohm put the spike well past the turn-on gap, which brought the gain from rail to peak to about 0.6 mV per mV. The four attempts are in doc/failures.md.
+     - peak_mismatch at every supply and temperature limit of fast_hot and slow_mixed: mean less three sigma 106.3 mV at slow_mixed, -40 C, 1.08 V (mean 130.8 mV, sigma 8.2 mV), 114.3 mV at slow_mixed, 85 C, 1.08 V (sigma 4.9 mV)
+   * - 28
+     - The clamp row of the sleep bench could not fail, because the save list was gone after the reset, and only one power-down entry was run.
+     - serious
+     - The bench saves again after every reset, fails on a vector with fewer than two points, and raises pd in the charge and the discharge half with a 1 ns and a 1 us edge. The clamp's vce stays under 1.6 V in every entry, so the power-down order was not changed.
+     - clamp_sleep (1.294 V at fast_hot), with the sleep bench's vector check, which voided every row when the clamp's save was dropped in a scratch copy
+   * - 29
+     - function and first_pulse ran only at each corner's own supply and temperature, so the weakest pulse never ran in the tx bench.
+     - moderate
+     - Both rows run at every supply and temperature limit of every corner, from the lock.
+     - function (at least 5 clean periods) and first_pulse (at most 0.759 us) at 20 conditions
+   * - 30
+     - The model's Python files imported each other in a circle.
+     - minor
+     - model.py holds the runner and the parameter file, fit.py the damped-sinusoid fit, blocks.py the block runs of the model bench above both (`python3 -m catapulse.blocks bench`), and spectrum.py sits above all of them.
+     - tests/test_imports.py, which reads every import in catapulse/ and fails on a cycle
+   * - 31
+     - The README's schematic column of the pulse rows came from an older tree.
+     - minor
+     - The column was run again with `signoff sim signoff/catapulse.toml pulse --schematic` at the same commit as the extracted figures.
+     - the README's results table
+   * - 32
+     - The macro's ground is ideal in every bench. With 1 nH between vss and the board's ground the pulse at tt falls by about 7 %.
+     - moderate
+     - Not fixed yet. The antenna-feed model will carry the return, and the datasheet will give the vss inductance budget.
+     - signoff/pending (feed)

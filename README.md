@@ -1,10 +1,10 @@
 # Catapulse
 
-Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2 for battery-powered condition-monitoring tags. It sends a train of pulses of a few hundred picoseconds at about 1 MHz, centred in the 3.1 to 10.6 GHz band, from a 1.08 to 1.32 V supply, and draws about 14 uW at the typical corner.
+Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2 for battery-powered condition-monitoring tags. It sends a train of pulses of a few hundred picoseconds at about 1 MHz, centred in the 3.1 to 10.6 GHz band, from a 1.08 to 1.32 V supply, and draws about 15.6 uW at the typical corner, 16.5 pJ a pulse.
 
-An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger sets the rate. Each rising clock edge is sharpened by a tapered inverter chain and differentiated by a MIM capacitor into a short positive spike on the base of a degenerated npn13G2. Its collector current rings an external LC tank (coil Q of 10) into the 50 ohm antenna.
+An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger sets the rate. Each rising clock edge is sharpened by a tapered inverter chain and differentiated by a MIM capacitor into a short positive spike on the base of a degenerated npn13G2 stage of four separate devices. Its collector current rings an external LC tank (coil Q of 10) into the 50 ohm antenna.
 
-The last inverter of pulse_core runs from vreg, a regulated rail of about 0.75 to 1.0 V, so the spike does not follow the supply. vreg is set by a long NMOS diode over an rhigh resistor, fed from the reference and buffered by a PMOS follower onto 3.0 pF of MIM. It rises when hot, on slow devices and with high rhigh, which offsets the weaker HBT and slower edges there. The pre-bias of the impulse stage follows a replica npn13G2 through a PMOS level shift and a PMOS follower, with an NMOS booster that charges its bypass after enable. Between pulses the impulse stage idles near 0.25 uA at tt, and the rest of pulse_core's bias (rail, pre-bias and mirrors) draws about 5.7 uA.
+The last inverter of pulse_core runs from vreg, a regulated rail of about 0.76 to 0.97 V, so the spike does not follow the supply. vreg is set by two stacked NMOS diodes fed from the reference and buffered by a PMOS follower onto 4.1 pF of MIM. No resistor carries that current, so the rail moves with the current's mismatch only through the diodes' overdrive. It rises when hot and on slow devices, which offsets the weaker HBT and slower edges there. The reference averages its HBTs over four Q1 and thirty-two Q2 devices. The pre-bias of the impulse stage follows a replica of four npn13G2 devices through a PMOS level shift and a PMOS follower, with an NMOS booster that charges its 9.6 pF bypass after enable.
 
 ```
             +-----------+ vbp,vbn +------------+ clk  +------------+ edge  +-----------------------------+ out
@@ -17,45 +17,47 @@ The last inverter of pulse_core runs from vreg, a regulated rail of about 0.75 t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/catapulse.toml` at commit 240e5cf on 2026-12-22, whose verdict was SIGNOFF PASS, and the core row from `signoff run signoff/pulse_core.toml` in the same tree, also SIGNOFF PASS. The CI run of `bash .ci/run` on a clean clone at commit afdd257 gave the same verdicts and worst figures. Each is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. In every pulse, tx, sleep, ref and model run, pulse_core is its netlist extracted from the drawn layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The schematic column for the pulse rows comes from `signoff sim ... --schematic` at commit 62f7f6a. The schematic has since written the reference resistor in its drawn three-stripe form, and that column was not run again. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
+Every extracted figure below comes from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, whose verdict was SIGNOFF OPEN: every row built so far is met, and the modulation rows, which are not built yet, stand in signoff/pending. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` at commit 591f7c0, whose circuits and layout are those of c2018d8, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic` at commit ba593d1. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
-| envelope FWHM | at most 350 ps | 179.6 ps | fast_hot, -40 C, 1.32 V | extracted core | 177.8 ps | 170 ps | met |
-| peak at the 50 ohm load | at least 100 mV | 107.2 mV | fast_hot, -40 C, 1.32 V | extracted core | 119.6 mV | 7.2 mV | met |
-| in-band energy, 3.1 to 10.6 GHz | at least 70 % | 84.9 % | slow_cold, -40 C, 1.08 V | extracted core | 85.4 % | 14.9 % | met |
-| collector maximum | at most 1.6 V | 1.490 V | slow_cold, 85 C, 1.32 V | extracted core | 1.502 V | 0.110 V | met |
-| core peak, pulse_core alone | at least 100 mV | 108.1 mV | slow_mixed | extracted core | | 8.1 mV | met |
-| clamp vce while it conducts (own row) | at most 1.6 V | 1.262 V | slow_cold, 85 C, 1.32 V | extracted core | 1.300 V | 0.34 V | met |
-| clamp vce, sleep bench (own row) | at most 1.6 V | 0 V, never conducts | every corner | extracted core | | | met |
-| collector from enable through the train (own row) | at most 1.6 V | 1.511 V | fast_mixed | extracted core | 1.510 V | 0.089 V | met |
-| peak collector current (own row) | at most 24 mA | 19.2 mA | slow_cold, -40 C, 1.32 V | extracted core | 20.9 mA | 4.8 mA | met |
-| replica mirror headroom (own row) | at least 0.15 V | 0.387 V | slow_cold, -40 C, 1.08 V | extracted core | 0.387 V | 0.237 V | met |
+| envelope FWHM | at most 350 ps | 164.9 ps | fast_hot, 85 C, 1.08 V | extracted core | 164.8 ps | 185 ps | met |
+| peak at the 50 ohm load | at least 100 mV | 128.9 mV | slow_mixed, 85 C, 1.08 V | extracted core | 137.8 mV | 28.9 mV | met |
+| peak under mismatch, mean less three sigma of 30 samples | at least 100 mV | 106.3 mV | slow_mixed, -40 C, 1.08 V | extracted core | | 6.3 mV | met |
+| in-band energy, 3.1 to 10.6 GHz | at least 70 % | 76.3 % | slow_cold, -40 C, 1.08 V | extracted core | 78.1 % | 6.3 % | met |
+| collector maximum | at most 1.6 V | 1.518 V | fast_mixed, 85 C, 1.32 V | extracted core | 1.525 V | 0.082 V | met |
+| core peak, pulse_core alone | at least 100 mV | 124.0 mV | slow_mixed | extracted core | | 24.0 mV | met |
+| clamp vce while it conducts (own row) | at most 1.6 V | 1.173 V | slow_cold, 85 C, 1.32 V | extracted core | 1.194 V | 0.43 V | met |
+| clamp vce, four power-down entries (own row) | at most 1.6 V | 1.294 V | fast_hot | extracted core | | 0.31 V | met |
+| collector from enable through the train (own row) | at most 1.6 V | 1.559 V | fast_hot | extracted core | | 0.041 V | met |
+| peak collector current (own row) | at most 24 mA | 21.9 mA | fast_mixed, 85 C, 1.32 V | extracted core | 22.6 mA | 2.1 mA | met |
+| replica mirror headroom (own row) | at least 0.15 V | 0.388 V | slow_mixed, -40 C, 1.08 V | extracted core | 0.388 V | 0.238 V | met |
 | repetition rate | 0.65 to 1.4 MHz | 0.769 to 1.197 MHz | slow_cold, -40 C, 1.08 V and fast_hot, 85 C, 1.32 V | schematic | | | met |
-| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.761 to 1.210 MHz | slow_cold and fast_hot | schematic | | | met |
-| repetition rate within 20 % of 1 MHz (stretch) | 0.8 to 1.2 MHz | 0.769 MHz | slow_cold, -40 C, 1.08 V | schematic | | | missed, gates nothing |
+| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.754 to 1.210 MHz | slow_cold and fast_hot | schematic | | | met |
+| repetition rate within 20 % of 1 MHz, trimmed (stretch) | 0.8 to 1.2 MHz | not built | | | | | not built, gates nothing |
 | clean pulse periods, tt | at least 3 | 7 | tt | extracted core | | | met |
-| clean pulse periods | at least 3 | 5 | slow_cold | extracted core | | | met |
-| first valid pulse after enable | at most 3 us | 0.671 us | slow_cold | extracted core | | | met |
-| average supply power | at most 30 uW | 14.35 uW | tt | extracted core | | | met |
-| power-down current | at most 500 nA | 371.6 nA | fast_hot | extracted core | | | met |
+| clean pulse periods, every supply and temperature limit | at least 3 | 5 | slow_cold, -40 C, 1.08 V | extracted core | | | met |
+| first valid pulse after enable, every supply and temperature limit | at most 3 us | 0.759 us | slow_cold, 85 C, 1.32 V | extracted core | | | met |
+| average supply power | at most 30 uW | 15.61 uW | tt | extracted core | | | met |
+| power-down current | at most 500 nA | 459.0 nA | fast_hot | extracted core | | 41 nA | met |
 | timing capacitor in power-down | at most 50 mV | 0.0003 mV | fast_hot | extracted core | | | met |
-| reference start-up | at most 1 us | 0.798 us | fast_mixed | extracted core as load | | | met |
-| reference loop gain | at most 0.7 | 0.322 | slow_mixed | schematic | | | met |
+| reference start-up | at most 1 us | 0.843 us | tt | extracted core as load | | | met |
+| reference loop gain | at most 0.7 | 0.269 | slow_cold | schematic | | | met |
 | rate of the SystemVerilog model against the transistors | at most 3 % | 0.66 % | slow_cold | model against block runs | | 2.34 % | met |
 
-In the same run the rate at tt is 0.930 to 0.960 MHz, and the peak at tt spans 134.9 mV (85 C, 1.08 V) to 176.6 mV (85 C, 1.32 V). Extraction costs the weakest case between 11 mV (slow_mixed, 85 C, 1.08 V) and 19 mV (fast_hot, -40 C, 1.32 V). The long-train spectrum of the model meets the FCC indoor UWB mask by at least 10.4 dB, and its lines in the GNSS bands stay 3.4 dB under their 1 kHz limit (`make spectrum` at commit fea3327, recorded in doc/outside_ci.md). Everything that is not met is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
+The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 130.8 mV and a sigma of 8.2 mV; at 85 C and 1.08 V the sigma is 4.9 mV and the mean less three sigma 114.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 3.2 mV when cold. At tt the energy per pulse is 16.5 pJ (15.61 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 160.2 mV (-40 C, 1.08 V) to 201.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
-- The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.031 V (slow_cold, -40 C, 1.32 V on the extracted core), so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA.
-- The first pulse after enable is stronger than the later ones, up to 1.8 times at fast_mixed on the extracted core (220.6 against about 123 mV in the tx bench), because vreg starts about 60 mV high while the reference settles. The collector then reaches 1.511 V, which the collector_train row holds at 1.6 V.
-- The emitter path of the impulse stage (XQ1 emitter to the vss port, R_E excluded) is 0.065 ohm, which `make layout` prints from the sheet resistance and squares drawn. The extraction carries capacitance only, so this resistance is not in the simulated netlist. At about 3 mV of peak per ohm it costs about 0.2 mV.
+- The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.023 V on the extracted core, so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA. The ic_peak row reads the current at pulse_core's out port, because the extracted netlist renumbers the four parallel devices; that current also carries the out node's own capacitance, which on the schematic adds 0.4 % to the devices' summed collector current.
+- The first pulse after enable is stronger than the later ones, up to 1.57 times on the extracted core (see the datasheet), because the rail still carries the reference's start-up overshoot at the first edge. The collector then reaches 1.559 V at fast_hot, which the collector_train row holds at 1.6 V.
+- The power-down current at fast_hot (459 nA) is within 41 nA of its limit, more than the architecture's budget of 300 nA. It was 372 nA before the reference's HBTs were split into separate devices; the leakage was not broken down by device.
+- The emitter path of the impulse stage (the XQ1 emitters to the vss port, R_E excluded) is 0.058 ohm, which `make layout` prints from the sheet resistance, the vias and the squares drawn. The extraction carries capacitance only, so this resistance is not in the simulated netlist.
 
-![Pulse at the load from `make bench BENCH=pulse CORNER=tt` on 2026-12-22, extracted pulse_core, at the weakest and strongest supply and temperature](doc/pulse.png)
+![Pulse at the load from `signoff sim signoff/catapulse.toml pulse --corner tt` at commit 7d72186 on 2026-12-23, extracted pulse_core, at 85 C and 1.08 V and at -40 C and 1.32 V](doc/pulse.png)
 
-![Pulse train after enable from `make` (bench tx at tt) on 2026-12-22, extracted pulse_core](doc/train.png)
+![Pulse train after enable from `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` (the 1.2 V run) at commit 7d72186 on 2026-12-23, extracted pulse_core](doc/train.png)
 
-![pulse_core as drawn by layout/pulse_core.py, 138.5 x 79.9 um](doc/layout.png)
+![pulse_core as drawn by layout/pulse_core.py, 181.1 x 123.2 um](doc/layout.png)
 
 ## Pins
 

@@ -10,29 +10,31 @@ Before the corners are closed, every block's shortest bench is run once at the c
 | slow_fast_passives | ss | 1.08 V | -40 C | bcs |
 | fast_slow_passives | ff | 1.32 V | 85 C | wcs |
 
-The run `make crossings` of 2026-12-22 at commit 62f7f6a, with pulse_core extracted from its layout and the other blocks as schematics, met every row at every crossing. The worst figure of each row is below.
+The run `make crossings` of 2026-12-23 at commit ba593d1, with pulse_core extracted from its layout and the other blocks as schematics, met every row at every crossing but one. The pulse rows were held at both supply limits and both temperature limits of each crossing, and the mismatch rows ran their 30 samples there. The worst figure of each row is below.
 
 | row | limit | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
 | rate | 0.65 to 1.4 MHz | 1.148 to 1.197 | 1.100 to 1.159 | 0.788 to 0.827 |
-| peak | at least 100 mV | 107.2 | 103.4 | 139.9 |
-| collector | at most 1.6 V | 1.462 | 1.491 | 1.478 |
-| collector through the train | at most 1.6 V | 1.218 | 1.247 | 1.491 |
-| peak collector current | at most 24 mA | 13.5 | 16.4 | 18.6 |
-| clamp vce while it conducts | at most 1.6 V | 1.011 | 1.125 | 1.172 |
-| fwhm | at most 350 ps | 179.6 | 185.1 | 162.0 |
-| inband | at least 70 % | 91.2 | 86.1 | 87.3 |
+| peak | at least 100 mV | 171.0 | 166.5 | 126.9 |
+| peak under mismatch, mean less three sigma | at least 100 mV | 138.9 | 151.7 | 100.9 |
+| collector | at most 1.6 V | 1.512 | 1.544 | 1.448 |
+| collector through the train | at most 1.6 V | 1.252 | 1.315 | 1.463 |
+| peak collector current | at most 24 mA | 19.7 | **24.8, missed** | 16.3 |
+| clamp vce while it conducts | at most 1.6 V | 1.043 | 1.242 | 0.967 |
+| clamp vce in power-down | at most 1.6 V | 1.052 | 0 | 1.284 |
+| fwhm | at most 350 ps | 164.9 | 165.4 | 156.1 |
+| inband | at least 70 % | 87.0 | 82.5 | 81.8 |
 | clean periods | at least 3 | 9 | 8 | 6 |
-| first pulse | at most 3 us | 0.492 | 0.463 | 0.764 |
-| power | at most 30 uW (tt only) | 15.39 | 10.96 | 18.63 |
-| power-down current | at most 500 nA (fast_hot only) | 309 | 0.44 | 372 |
-| reference start-up | at most 1 us | 0.612 | 0.703 | 0.731 |
+| first pulse | at most 3 us | 0.528 | 0.528 | 0.764 |
+| power | at most 30 uW (tt only) | 16.57 | 13.12 | 19.30 |
+| power-down current | at most 500 nA (fast_hot only) | 391 | 0.68 | 460 |
+| reference start-up | at most 1 us | 0.545 | 0.781 | 0.792 |
 
-No block stopped working and no row missed, so no crossing case was added as a row. Note that the weakest crossing pulse, 103.4 mV at slow_fast_passives, -40 C, 1.08 V, has less margin than any locked corner. An earlier run of the same target on the core with a two-diode rail missed at two crossings (98.1 mV with fast transistors and slow passives, 26.5 mA with slow transistors and fast passives), and the rail was redesigned (see doc/failures.md). The mixed corners slow_mixed and fast_mixed, with rppd and cap_cmim crossed, are locked corners now and run in CI.
+The peak collector current missed at slow_fast_passives, 85 C, 1.32 V: 24.8 mA against the 24 mA that the npn13G2 model states for Nx = 8, with the peak at 263 mV and the collector at 1.544 V. Slow transistors raise the diode rail (their Vt) while fast passives lower R_E and raise C_d, so the two spreads add there. It is not mended yet and stands in signoff/pending. The weakest crossing under mismatch, fast_slow_passives at -40 C and 1.08 V, holds 0.9 mV of margin. An earlier run of the same target, on the rail of one diode over rhigh at commit 62f7f6a, met every row, with 103.4 mV at slow_fast_passives as its weakest pulse. The mixed corners slow_mixed and fast_mixed, with rppd and cap_cmim crossed, are locked corners and run in CI.
 
 ## Time step
 
-The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`. It was compared once with a run whose maximum step is 2 ps with the default `trtol`, on 2026-12-22 at commit 62f7f6a, on the extracted core at its weakest case (fast_hot, -40 C, 1.32 V).
+The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`. It was compared once with a run whose maximum step is 2 ps with the default `trtol`, on 2026-12-22 at commit 62f7f6a, on the extracted core at its weakest case then (fast_hot, -40 C, 1.32 V). It was not repeated on the present core.
 
 | figure | bench step | fine step |
 |---|---|---|
