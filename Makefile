@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: all deps tables bench crossings layout test pytest signoff plots spectrum clean
+.PHONY: all deps tables bench crossings layout logic test pytest signoff plots spectrum clean
 
 all: $(DEPS) tables layout
 	@echo "make: whole transmitter at $(CORNER), schematic"
@@ -22,7 +22,7 @@ tables: $(DEPS)
 	$(PYTHON) -m catapulse.tables build
 
 # one bench at one corner, for example: make bench BENCH=osc CORNER=slow_cold
-bench: $(DEPS) layout
+bench: $(DEPS) layout logic
 	signoff sim signoff/catapulse.toml $(BENCH) --corner $(CORNER)
 
 # every block's shortest bench at the crossing corners, outside CI
@@ -42,7 +42,11 @@ layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pulse_core.py
 
-test: pytest signoff
+# ppm_logic as standard cells in build/logic/ppm_logic.spice, with the flow rerun when its inputs change
+logic: $(DEPS)
+	$(PYTHON) -m catapulse.flow netlist
+
+test: logic pytest signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

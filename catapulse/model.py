@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "catapulse_model.sv", ROOT / "model" / "catapulse_tb.sv"]
+SOURCES = [ROOT / "model" / "catapulse_model.sv", ROOT / "model" / "catapulse_tb.sv",
+           ROOT / "logic" / "ppm_logic.sv"]
 
 # names in a parameter file, in SI units, and the testbench parameter each sets
 PARAMETERS = (
@@ -62,8 +63,16 @@ def write_params(params, path, header=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(params, pulses, folder):
-    """Compile and run the model; returns its printed figures and writes folder/pulses.txt."""
+PATTERNS = ("low", "random")
+
+
+def run(params, pulses, folder, data="low"):
+    """Compile and run the model; returns its printed figures and writes folder/pulses.txt.
+
+    data is "low", or "random" for a pseudo-random bit in every frame.
+    """
+    if data not in PATTERNS:
+        raise ModelError(f"data pattern {data} is not one of {', '.join(PATTERNS)}")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not installed")
@@ -77,7 +86,8 @@ def run(params, pulses, folder):
     if compile_run.returncode != 0:
         raise ModelError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
     sim = subprocess.run(
-        ["vvp", "-n", str(image), f"+pulses={pulses}", f"+out={folder / 'pulses.txt'}"],
+        ["vvp", "-n", str(image), f"+pulses={pulses}", f"+out={folder / 'pulses.txt'}",
+         f"+data={data}"],
         capture_output=True, text=True)
     (folder / "model.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or "FATAL" in sim.stdout + sim.stderr:
@@ -127,10 +137,11 @@ def main(argv=None):
     run_parser.add_argument("params")
     run_parser.add_argument("--pulses", type=int, default=10)
     run_parser.add_argument("--out", default="build/model")
+    run_parser.add_argument("--data", choices=PATTERNS, default="low")
     args = parser.parse_args(argv)
     try:
-        print(f"model: running {args.pulses} pulses from {args.params}", file=sys.stderr)
-        figures = run(read_params(args.params), args.pulses, args.out)
+        print(f"model: running {args.pulses} pulses from {args.params}, data {args.data}", file=sys.stderr)
+        figures = run(read_params(args.params), args.pulses, args.out, args.data)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0

@@ -109,7 +109,9 @@ def run_bench(bench, corner, vdd, temp, out):
     """Run one bench through signoff at the corner's own conditions only."""
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{bench}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner_name(corner),
+
+    # skip the mismatch samples, which the spectrum never reads
+    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner_name(corner),
                "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
     say(f"{corner}: {' '.join(command)}")
     with open(log, "w") as handle:
@@ -267,7 +269,7 @@ def print_fit(corner, fit):
 
 
 def model_corner(corner, fit, count, bench=True):
-    """Model bench, merged parameters and a long run of the model."""
+    """Model bench, merged parameters and a long run of the model for each data pattern."""
     folder = case_run("model", corner, bench)
     try:
         bench_params = model.read_params(folder / "model_params.txt")
@@ -279,27 +281,38 @@ def model_corner(corner, fit, count, bench=True):
     merged = BUILD / corner.replace(":", "_") / "params.txt"
     model.write_params(params, merged, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
 
-    # run the model
-    train_folder = BUILD / corner.replace(":", "_") / "train"
-    command = [sys.executable, "-m", "catapulse.model", "run", str(merged),
-               "--pulses", str(count), "--out", str(train_folder)]
-    say(f"{corner}: {' '.join(command[1:])}")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SpectrumError(f"the model at {corner} exited with {done.returncode}: "
-                            + (done.stderr.strip().splitlines() or ["no message"])[-1])
-    return read_pulses(train_folder / "pulses.txt", expected=count)
+    # run the model with data low and with random data
+    tables = {}
+    for data in model.PATTERNS:
+        train_folder = BUILD / corner.replace(":", "_") / ("train" if data == "low" else f"train_{data}")
+        command = [sys.executable, "-m", "catapulse.model", "run", str(merged),
+                   "--pulses", str(count), "--out", str(train_folder), "--data", data]
+        say(f"{corner}: {' '.join(command[1:])}")
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SpectrumError(f"the model at {corner} with data {data} exited with {done.returncode}: "
+                                + (done.stderr.strip().splitlines() or ["no message"])[-1])
+        tables[data] = read_pulses(train_folder / "pulses.txt", expected=count)
+    return tables
 
 
-def analyse(corner, table, fit):
+def frame_period(table):
+    """Period of a steady train with data low, which random data leaves unchanged."""
+    return float(np.median(np.diff(np.asarray(table, float)[1:, 1])))
+
+
+def analyse(corner, table, fit, data="low", period=None):
     began = clock.monotonic()
+    folder = BUILD / corner.replace(":", "_")
+    corner = corner if data == "low" else f"{corner}, data {data}"
     edges, density, details = psd(table)
     level = dbm_per_mhz(density)
     found = margins(edges, level)
     worst = min(found, key=lambda entry: entry["margin"])
     top = int(np.argmax(level))
     rate = (len(table) - 1) / (table[-1, 1] - table[0, 1])
-    np.savetxt(BUILD / corner.replace(":", "_") / "psd.txt", np.column_stack((edges / 1e6, level)), fmt="%.6f",
+    np.savetxt(folder / ("psd.txt" if data == "low" else f"psd_{data}.txt"),
+               np.column_stack((edges / 1e6, level)), fmt="%.6f",
                header="bin lower edge (MHz), average PSD (dBm/MHz)")
     say(f"{corner}: {len(table)} pulses at {rate / 1e6:.4f} MHz over {details['duration'] * 1e3:.4f} ms, "
         f"{details['per_bin']} samples per 1 MHz bin, {clock.monotonic() - began:.1f} s")
@@ -316,7 +329,7 @@ def analyse(corner, table, fit):
         f"at {worst['freq'] / 1e9:.4f} GHz, {'met' if worst['margin'] >= 0 else 'MISSED'}")
 
     # check the GNSS bands line by line
-    lines = gnss_lines(table)
+    lines = gnss_lines(table, period=period)
     for entry in lines:
         error = fit_error_db(fit, entry["freq"])
         say(f"{corner}:   GNSS {entry['band'][0] / 1e6:.0f} to {entry['band'][1] / 1e6:.0f} MHz  "
@@ -326,15 +339,19 @@ def analyse(corner, table, fit):
     return {"edges": edges, "level": level, "worst": worst, "rate": rate, "gnss": lines}
 
 
-def gnss_lines(table, load=LOAD):
+def gnss_lines(table, load=LOAD, period=None):
     """Largest spectral line of the steady train in each GNSS band, in dBm.
 
     Every line of a train without jitter falls inside one 1 kHz bandwidth, so its power
     is the measured figure: 2 |A H(n / T)|^2 / (R T^2) for the line at n / T.
+    With random pulse-position data, give the frame period T. Every line then carries at
+    most the steady train's power (the odd ones nearly cancel), and the continuous part in
+    1 kHz stays about 30 dB (1 kHz times T) below it, so the steady-train figure bounds both.
     """
     table = np.asarray(table, float)
     check_pulses(table)
-    period = float(np.median(np.diff(table[1:, 1])))
+    if period is None:
+        period = frame_period(table)
     amplitude, f0, tau = (float(np.median(table[:, k])) for k in (2, 3, 4))
     found = []
     for low, high in GNSS:
@@ -430,6 +447,7 @@ def main(argv=None):
         return 2
 
     results = {}
+    patterns = {}
     try:
         label = run_label(args.reuse)
         say(label)
@@ -438,8 +456,11 @@ def main(argv=None):
             print_fit(corner, fit)
             if args.fit_only:
                 continue
-            table = model_corner(corner, fit, args.pulses, bench=not args.reuse)
-            results[corner] = analyse(corner, table, fit)
+            tables = model_corner(corner, fit, args.pulses, bench=not args.reuse)
+            results[corner] = analyse(corner, tables["low"], fit)
+            period = frame_period(tables["low"])
+            for data in model.PATTERNS[1:]:
+                patterns[(corner, data)] = analyse(corner, tables[data], fit, data, period)
     except (SpectrumError, FitError, post.PostError, pulse.PulseError, train.TrainError, OSError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
@@ -450,7 +471,13 @@ def main(argv=None):
     save_summary(results, label, args.pulses)
     if not args.no_plot:
         plot(results, label, args.pulses)
-    missed = [corner for corner, result in results.items()
+    for corner, result in results.items():
+        say(f"{corner}: smallest margin {result['worst']['margin']:.2f} dB with data low, "
+            + ", ".join(f"{patterns[(corner, data)]['worst']['margin']:.2f} dB with data {data}"
+                        for data in model.PATTERNS[1:]))
+    cases = list(results.items()) + [(f"{corner}, data {data}", result)
+                                     for (corner, data), result in patterns.items()]
+    missed = [case for case, result in cases
               if result["worst"]["margin"] < 0 or min(entry["margin"] for entry in result["gnss"]) < 0]
     if missed:
         say(f"the mask is missed at {', '.join(missed)}")

@@ -19,7 +19,10 @@ module catapulse_model #(
     parameter real TD_L = 20.0e-9,
     parameter real TD_CLK = 5.0e-9,
 
-    // pulse at the load after each rising clk edge
+    // one-shots after each clk edge
+    parameter real W_SHOT = 10.0e-9,
+
+    // pulse at the load after each rising edge of fire
     parameter real PULSE_PEAK = 0.15,
     parameter real PULSE_F0 = 6.5e9,
     parameter real PULSE_TAU = 0.2e-9,
@@ -32,7 +35,11 @@ module catapulse_model #(
     parameter real Q_CORE = 1.0e-12
 ) (
     input  logic pd,
-    output logic clk,
+    input  logic data,
+    output logic clk = 1'b0,
+    output logic frame,
+    output logic rose = 1'b0,
+    output logic fell = 1'b0,
     output logic charging,
     output real  v_ct,
     output real  q_vdd,
@@ -105,9 +112,21 @@ module catapulse_model #(
     v_ct = v_start;
   endtask
 
+  logic fire;
+
+  // pick the pulse position
+  ppm_logic position (
+      .pd  (pd),
+      .data(data),
+      .rose(rose),
+      .fell(fell),
+      .fire(fire)
+  );
+
+  assign frame = clk;
+
   // hold every block off in power-down
   initial begin
-    clk = 1'b0;
     charging = 1'b0;
     v_ct = 0.0;
     q_vdd = 0.0;
@@ -117,6 +136,7 @@ module catapulse_model #(
     if (V_H >= V_INF_CHARGE || V_L <= V_INF_DISCHARGE || V_L >= V_H)
       $fatal(1, "catapulse_model: thresholds %g and %g are not inside the ramps from %g to %g",
              V_L, V_H, V_INF_DISCHARGE, V_INF_CHARGE);
+    if (W_SHOT <= 0.0) $fatal(1, "catapulse_model: W_SHOT of %g s is not positive", W_SHOT);
   end
 
   // run the oscillator from an empty C_t
@@ -126,7 +146,7 @@ module catapulse_model #(
       // ramp up to V_H, then flip the driver after the Schmitt delay
       #(time_to(V_H, now()) * PS);
       fork
-        emit_pulse();
+        #(TD_CLK * PS) clk = 1'b1;
       join_none
       #(TD_H * PS);
       settle();
@@ -152,14 +172,23 @@ module catapulse_model #(
     charging = 1'b0;
   end
 
-  // raise clk and start one pulse
-  task automatic emit_pulse();
-    #(TD_CLK * PS);
+  // fire the one-shots
+  always @(posedge clk) begin
+    rose = 1'b1;
+    #(W_SHOT * PS) rose = 1'b0;
+  end
+
+  always @(negedge clk) begin
+    fell = 1'b1;
+    #(W_SHOT * PS) fell = 1'b0;
+  end
+
+  // start one pulse
+  always @(posedge fire) begin
     settle();
     q_vdd += Q_CHAIN + Q_CORE;
     pulse_t0 = now() + PULSE_DELAY;
     pulses += 1;
-    clk = 1'b1;
-  endtask
+  end
 
 endmodule

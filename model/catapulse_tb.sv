@@ -25,8 +25,10 @@ module catapulse_tb #(
 
   localparam real PS = 1.0e12;
   localparam real T_ENABLE = 100.0e-9;
+  localparam real HOST_DELAY = 5.0e-9;
 
-  logic pd, clk, charging;
+  logic pd, clk, frame, rose, fell, charging;
+  logic data = 1'b0;
   real v_ct, q_vdd, pulse_t0, pulse_amplitude;
   int pulses;
 
@@ -37,13 +39,16 @@ module catapulse_tb #(
       .PULSE_DELAY(PULSE_DELAY),
       .I_REF(I_REF), .I_CORE(I_CORE), .Q_CHAIN(Q_CHAIN), .Q_CORE(Q_CORE)
   ) dut (
-      .pd(pd), .clk(clk), .charging(charging), .v_ct(v_ct), .q_vdd(q_vdd),
+      .pd(pd), .data(data), .clk(clk), .frame(frame), .rose(rose), .fell(fell),
+      .charging(charging), .v_ct(v_ct), .q_vdd(q_vdd),
       .pulses(pulses), .pulse_t0(pulse_t0), .pulse_amplitude(pulse_amplitude)
   );
 
   int count, file;
-  string path;
+  string path, pattern;
+  logic random_data = 1'b0;
   real edges[$];
+  real sent[$];
   real charges[$];
   real rate, power, first_us;
 
@@ -57,6 +62,10 @@ module catapulse_tb #(
     if (!$value$plusargs("pulses=%d", count) || count < 4)
       $fatal(1, "catapulse_tb: give +pulses=N with N of at least 4");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "catapulse_tb: give +out=FILE");
+    if ($value$plusargs("data=%s", pattern)) begin
+      if (pattern == "random") random_data = 1'b1;
+      else if (pattern != "low") $fatal(1, "catapulse_tb: +data=%s is neither low nor random", pattern);
+    end
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "catapulse_tb: cannot write %s", path);
   end
@@ -67,9 +76,24 @@ module catapulse_tb #(
     #(T_ENABLE * PS) pd = 1'b0;
   end
 
+  // drive data a few ns after each frame starts
+  // The LFSR is x^16 + x^14 + x^13 + x^11 + 1 from a fixed seed.
+  logic [15:0] lfsr = 16'hace1;
+
+  always @(posedge frame) begin
+    if (random_data) begin
+      #(HOST_DELAY * PS);
+      data = lfsr[0];
+      lfsr = {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
+    end
+  end
+
+  // time every frame
+  always @(posedge frame) edges.push_back($realtime / PS);
+
   // log every pulse
-  always @(posedge clk) begin
-    edges.push_back($realtime / PS);
+  always @(pulses) begin
+    sent.push_back($realtime / PS);
     charges.push_back(q_vdd);
     $fdisplay(file, "%0d %.15e %.9e %.9e %.9e", pulses, pulse_t0, pulse_amplitude, PULSE_F0,
               PULSE_TAU);
@@ -79,9 +103,9 @@ module catapulse_tb #(
   // report as the transistor benches do
   task automatic report();
     int last;
-    last = edges.size() - 1;
+    last = sent.size() - 1;
     rate = 2.0 / (edges[3] - edges[1]);
-    power = VDD * (I_REF + I_CORE + (charges[last] - charges[1]) / (edges[last] - edges[1]));
+    power = VDD * (I_REF + I_CORE + (charges[last] - charges[1]) / (sent[last] - sent[1]));
     first_us = (edges[0] - T_ENABLE) * 1.0e6;
     $fclose(file);
     $display("model_rate_mhz = %.6f", rate * 1.0e-6);
