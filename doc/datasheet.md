@@ -144,9 +144,9 @@ The power rises by 40 % from 1.08 to 1.32 V (13.06 to 18.33 uW), because most of
 
 ![Pulse train after enable, from the 1.2 V run of `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 7d72186 on 2026-12-23, extracted pulse_core](train.png)
 
-![Average spectrum at the load of a 1,000-pulse train of the SystemVerilog model against the FCC indoor mask, from `make spectrum` at commit fea3327 on 2026-12-22; the cases are in the legend](spectrum.png)
+![Average spectrum at the load of a 1,000-pulse train of the SystemVerilog model with data held low against the FCC indoor mask, from `make spectrum` at commit b71980a on 2026-12-23; the cases are in the legend](spectrum.png)
 
-The long-train spectrum comes from the model, with each case's pulse fitted to a pulse bench run on the extracted core. It was made at commit fea3327, before the drive rail and the impulse stage were redesigned, and `make spectrum` has not been run on the present core, so its margins describe the earlier pulse (107 to 202 mV, against 129 to 238 mV now). It meets the FCC indoor UWB mask (47 CFR 15.517) at tt, fast_mixed, slow_mixed and the strongest and weakest supply and temperature cases, with at least 10.4 dB of margin (tt, near 1.6 GHz). The spectral lines in the GNSS bands stay at least 3.4 dB below the -85.3 dBm limit in 1 kHz (tt, 1.609 GHz). Because the pulse rate is fixed, every line carries its whole power into one 1 kHz bandwidth, so this is the tighter of the two rules. The method and every margin are in Runs outside CI, Long-train spectrum. The peak limit of 0 dBm in 50 MHz was not simulated.
+The long-train spectrum comes from the model, with each case's pulse fitted to a pulse bench run on the extracted core, and it is run with data held low and with pseudo-random data. In `make spectrum` at commit b71980a it meets the FCC indoor UWB mask (47 CFR 15.517) at tt, fast_mixed, slow_mixed and two supply and temperature cases of slow_cold and fast_hot with both patterns, with at least 8.39 dB of margin (fast_hot, -40 C, 1.32 V, pseudo-random data, near 1.4 GHz). The spectral lines in the GNSS bands miss the -85.3 dBm limit in 1 kHz by 0.18 dB at fast_hot, -40 C, 1.32 V (1.609 GHz), and stay 0.06 to 5.78 dB under it elsewhere. Because the pulse rate is fixed, every line carries its whole power into one 1 kHz bandwidth, so this is the tighter of the two rules. The method and every margin are in Runs outside CI, Long-train spectrum. The peak limit of 0 dBm in 50 MHz was not simulated.
 
 ![pulse_core as drawn by layout/pulse_core.py, 181.1 x 123.2 um](layout.png)
 
@@ -199,7 +199,6 @@ The following are the known shortfalls of this version.
 | equal pulses from enable | not met | The first pulse is up to 1.57 times the later ones on the extracted core, as described under power-down and enable. |
 | peak sigma under mismatch of 5 mV or less | missed when cold | 8.2 mV at slow_mixed, -40 C, 1.08 V (4.9 mV at 85 C). The row itself, the mean less three sigma, is met with 106.3 mV. |
 | power-down current budget of 300 nA | exceeded | 459 nA at fast_hot against the limit of 500 nA. The leakage was not broken down by device. |
-| the long-train spectrum on the present core | not run | The spectrum, its plot and its margins come from the pulse of commit fea3327. |
 | FCC peak limit, 0 dBm in 50 MHz | not simulated | `make spectrum` checks the average mask and the GNSS lines only. |
-| GNSS margin | 3.4 dB | The lines near 1.6 GHz have the least margin of any limit of the rule, at tt. A fixed rate puts each line's power into one 1 kHz bandwidth. |
+| GNSS limit, -85.3 dBm in 1 kHz | missed by 0.18 dB | At fast_hot, -40 C, 1.32 V, the line at 1.609 GHz reaches -85.12 dBm in `make spectrum` at commit b71980a. A fixed rate puts each line's power into one 1 kHz bandwidth. Not mended yet. |
 | crossings of all passives against the transistors | one row missed outside CI | In `make crossings` at commit ba593d1 on 2026-12-23, the peak collector current reached 24.8 mA with slow transistors and fast passives at 85 C and 1.32 V, over the model's stated 24 mA. Every other row was met, the weakest under mismatch with 0.9 mV of margin (see Runs outside CI, Crossing corners). |

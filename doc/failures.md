@@ -70,3 +70,7 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 **The sleep bench lost its measures after the second run.** Vectors made before `reset` stay in the first run's plot, so the measurement window was empty, and a `find at` the last time point fell outside the run by rounding. The times now pass through variables, and the capacitor voltage is the run's last sample.
 
 **The pulse bench's operating point failed at ss, -40 C, 1.08 V with fast passives.** The bench starts with the reference running, and after the 0.22 pF filter went on vbp ngspice's gmin and source stepping and its transient fallback all failed on the cold HBTs of the reference. The run gave no figure, so the rows showed it as unmeasured. The bench now gives the reference nodes starting values near their running levels with .nodeset, and every corner and crossing converges without a fallback.
+
+## Spectrum
+
+**The GNSS line at 1.609 GHz went over its limit after the bias redesign.** `make spectrum` at commit b71980a gave -85.12 dBm in 1 kHz at fast_hot, -40 C, 1.32 V, 0.18 dB over the -85.3 dBm limit, where the run at commit fea3327 had 5.2 dB of margin. The bias redesign that holds the pulse under mismatch raised the pulse at that case from 107.2 to 196.8 mV, and the line power follows the pulse energy near 1.6 GHz. Pseudo-random data does not lower the bound that the script uses, since the even lines of the frame rate stay. Not mended yet; it is listed in signoff/pending.

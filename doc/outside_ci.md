@@ -62,36 +62,39 @@ The power spectral density is taken at the 50 ohm load, and the load is treated 
 
 The spectrum of the train is the sum of each pulse's closed-form transform times its delay phase, with no sampling in time. It is evaluated at a spacing of 1 MHz / K, where K is the train duration T in microseconds rounded up (about 1,050), so the samples hold the whole energy of the train. The one-sided density is S(f) = 2 |V(f)|^2 / (R T), with R = 50 ohm and T from the first pulse's t0 to 5 ns after the last. Each 1 MHz bin, from n MHz to n + 1 MHz, is the mean of its K samples, and bins are formed from 0.96 to 12 GHz. Note that the lines of a train near 1 MHz are about 1 MHz apart, so a bin holds one or two lines (and now and then none, above 1 MHz), and neighbouring bins differ by up to 3 dB. This is not smoothed. The margin of a band is taken on its highest bin. The plot draws the highest bin in every 50 MHz, because the bin-to-bin steps would fill the curves at that size.
 
-The run `make spectrum` of 2026-12-22 at commit fea3327 met the mask and the GNSS limit at every case. It ran tt, fast_mixed and slow_mixed at their own supply and temperature, and the cases that gave the strongest and weakest pulse in the sign-off run at commit 240e5cf: slow_cold at 85 C and 1.32 V (202.2 mV) and fast_hot at -40 C and 1.32 V (107.2 mV). The smallest margin to the mask is 10.4 dB at tt, in the 0.96 to 1.61 GHz band near its upper edge. The smallest GNSS margin is 3.4 dB, also at tt, in the 1559 to 1610 MHz band.
+The run `make spectrum` of 2026-12-23 at commit b71980a ran each case twice, with data held low and with the model's fixed-seed pseudo-random data, on the extracted pulse_core. It met the mask at every case with both patterns, and it missed the GNSS limit by 0.18 dB at fast_hot, -40 C, 1.32 V, in the 1559 to 1610 MHz band. That miss is listed in signoff/pending. The cases are tt, fast_mixed and slow_mixed at their own supply and temperature, and slow_cold at 85 C, 1.32 V and fast_hot at -40 C, 1.32 V, which were the strongest and the weakest pulse of an earlier sign-off run. In the sign-off run at commit c2018d8 the weakest pulse is slow_mixed at 85 C and 1.08 V, which is the slow_mixed case here.
 
 | figure | tt | fast_mixed | slow_mixed | slow_cold, 85 C, 1.32 V | fast_hot, -40 C, 1.32 V |
 |---|---|---|---|---|---|
 | supply, temperature | 1.2 V, 27 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C | 1.32 V, -40 C |
-| fitted A (mV) | -229.6 | -176.8 | -144.4 | -269.4 | -143.2 |
-| pulse_peak, fit (mV) | 185.1 | 139.9 | 118.1 | 213.1 | 116.4 |
-| peak, bench pulse (mV) | 172.1 | 124.7 | 108.6 | 202.2 | 107.2 |
-| pulse_f0 (GHz) | 6.242 | 5.896 | 6.301 | 6.242 | 6.056 |
-| pulse_tau (ps) | 177.5 | 172.2 | 188.4 | 162.4 | 190.7 |
-| pulse_delay after the rising clk edge (ps) | 308.6 | 233.0 | 488.7 | 321.5 | 231.3 |
-| FWHM, fit and bench pulse (ps) | 143.3, 163.7 | 146.0, 172.7 | 146.9, 168.4 | 137.8, 155.2 | 150.7, 179.6 |
-| residual energy of the fit | 7.5 % | 8.5 % | 7.7 % | 7.1 % | 8.4 % |
+| fitted A (mV) | -252.9 | -298.7 | -180.1 | -261.2 | -271.9 |
+| pulse_peak, fit (mV) | 196.5 | 230.0 | 141.0 | 201.6 | 212.0 |
+| peak, bench pulse (mV) | 183.3 | 216.1 | 128.7 | 189.9 | 196.8 |
+| pulse_f0 (GHz) | 6.111 | 6.104 | 6.016 | 6.120 | 6.106 |
+| pulse_tau (ps) | 153.5 | 147.9 | 160.9 | 149.0 | 155.7 |
+| pulse_delay after the rising edge (ps) | 312.4 | 217.1 | 493.5 | 330.1 | 213.9 |
+| FWHM, fit and bench pulse (ps) | 136.4, 155.7 | 134.6, 152.6 | 140.3, 161.9 | 134.7, 152.1 | 137.2, 157.5 |
+| residual energy of the fit | 6.9 % | 6.4 % | 7.7 % | 6.2 % | 7.2 % |
 | model rate (MHz) | 0.9533 | 1.0046 | 0.9148 | 0.7946 | 1.1911 |
-| peak PSD (dBm/MHz) | -75.2 at 6.159 GHz | -80.3 at 5.839 GHz | -79.1 at 6.259 GHz | -76.2 at 6.161 GHz | -79.8 at 6.004 GHz |
+| peak PSD, data low (dBm/MHz) | -75.6 at 5.996 GHz | -77.0 at 6.058 GHz | -78.5 at 5.937 GHz | -77.2 at 6.022 GHz | -75.9 at 6.029 GHz |
 
 | band | tt | fast_mixed | slow_mixed | slow_cold, 85 C, 1.32 V | fast_hot, -40 C, 1.32 V |
 |---|---|---|---|---|---|
-| 0.96 to 1.61 GHz | 10.4 dB at 1.591 GHz | 14.7 dB at 1.609 GHz | 14.8 dB at 1.589 GHz | 10.6 dB at 1.610 GHz | 15.2 dB at 1.610 GHz |
-| GNSS 1164 to 1240 MHz, 1 kHz | 3.6 dB | 4.9 dB | 8.0 dB | 3.8 dB | 5.5 dB |
-| GNSS 1559 to 1610 MHz, 1 kHz | 3.4 dB | 4.7 dB | 7.8 dB | 3.6 dB | 5.2 dB |
+| 0.96 to 1.61 GHz, data low | 9.40 dB at 1.591 GHz | 10.50 dB at 1.609 GHz | 12.54 dB at 1.589 GHz | 10.72 dB at 1.610 GHz | 9.81 dB at 1.610 GHz |
+| 0.96 to 1.61 GHz, pseudo-random data | 9.71 dB at 1.591 GHz | 8.73 dB at 1.300 GHz | 12.84 dB at 1.589 GHz | 10.97 dB at 1.610 GHz | 8.39 dB at 1.421 GHz |
+| GNSS 1164 to 1240 MHz, 1 kHz | 2.64 dB | 0.74 dB | 5.78 dB | 3.97 dB | 0.06 dB |
+| GNSS 1559 to 1610 MHz, 1 kHz | 2.40 dB | 0.51 dB | 5.53 dB | 3.73 dB | -0.18 dB, missed |
+
+The pulse is stronger than in the run at commit fea3327 (183.3 against 172.1 mV at tt, 196.8 against 107.2 mV at fast_hot, -40 C, 1.32 V), since the bias of pulse_core was redesigned to hold it under mismatch, and the GNSS margins fell by 0.8 to 5.4 dB with it. With pseudo-random data the odd lines of the frame rate nearly cancel and the even ones stay, while a continuous part fills the space between them. The 1 MHz bins then differ from those with data low by up to 1.8 dB either way, which lowers the mask margin at fast_mixed and fast_hot and raises it elsewhere.
 
 The other bands hold more than 32 dB of margin in every case (the script prints each). The strongest pulse at the load is not the strongest in the 1.6 GHz band. slow_cold at 85 C and 1.32 V runs at 0.79 MHz, so its average power per MHz is lower than its pulse suggests, and tt sets the smallest margins.
 
-The GNSS bands of the same rule (1164 to 1240 MHz and 1559 to 1610 MHz) are limited to -85.3 dBm in a 1 kHz bandwidth. A train without jitter has spectral lines at multiples of its rate, and each line falls inside one 1 kHz bandwidth. The script therefore takes the power of each line, 2 |A H(n/T)|^2 / (R T^2) for the line at n/T with H the damped sinusoid's transform, and compares the largest in each band with the limit. A test holds this line power against the 1 MHz bin of the average PSD. Note that dithering the pulse positions, which a later pulse-position modulation input would do, spreads each line over many 1 kHz bandwidths and lowers it.
+The GNSS bands of the same rule (1164 to 1240 MHz and 1559 to 1610 MHz) are limited to -85.3 dBm in a 1 kHz bandwidth. A train without jitter has spectral lines at multiples of its rate, and each line falls inside one 1 kHz bandwidth. The script therefore takes the power of each line, 2 |A H(n/T)|^2 / (R T^2) for the line at n/T with H the damped sinusoid's transform, and compares the largest in each band with the limit. A test holds this line power against the 1 MHz bin of the average PSD. With pseudo-random data every line carries at most the power of the steady train, and the continuous part in 1 kHz stays about 30 dB below it, so the script gives both patterns the steady train's line figures as a bound.
 
-![Average PSD of 1,000 model pulses at the five cases above against the FCC indoor mask, from the run above](spectrum.png)
+![Average PSD of 1,000 model pulses with data held low at the five cases above against the FCC indoor mask, from the run above](spectrum.png)
 
-The damped sinusoid rises at once, so it reads the peak 5 to 12 % high and the FWHM 17 to 29 ps narrow, and it holds 0.3 to 0.4 dB less energy than the bench pulse. The script compares the fit's transform with that of the bench pulse at each band's worst frequency. Near 1.6 GHz the fit is 0.3 to 2.3 dB high and at the GNSS lines 0.3 to 4.0 dB high, so the smallest margins are on the safe side. At 3.1 GHz it is 1.4 to 2.5 dB low and above 10.6 GHz from 0.6 dB low to 2.9 dB high, far inside the margins of those bands.
+The damped sinusoid rises at once, so in the run at commit b71980a it reads the peak 6 to 10 % high and the FWHM 17 to 22 ps narrow, and it holds 0.28 to 0.35 dB less energy than the bench pulse. The script compares the fit's transform with that of the bench pulse at each band's worst frequency. Near 1.6 GHz the fit runs from 0.8 dB low to 0.8 dB high, at the 1164 to 1240 MHz lines 0.5 to 1.6 dB high and at the 1559 to 1610 MHz lines from 0.8 dB low to 0.1 dB high. The GNSS miss at fast_hot, -40 C, 1.32 V therefore stands on the bench pulse as well (0.07 dB of fit error at that line), and margins under 1 dB elsewhere are within the fit's error. At 3.1 GHz the fit is 2.2 to 2.4 dB low and above 10.6 GHz 1.0 to 2.2 dB high, far inside the margins of those bands.
 
-The model bench fits its own core run, which is driven from an edge_chain copy, and its pulse_peak, pulse_f0 and pulse_tau agree with the pulse bench within 1.1 %. Its pulse_delay differs by 1 to 46 ps, which moves every pulse alike and leaves the average spectrum unchanged. The script prints both sets.
+The model bench fits its own core run, which is driven from an edge_chain copy. In the run at commit b71980a its pulse_peak is 1.7 to 4.1 % under that of the pulse bench, and its pulse_f0 and pulse_tau agree within 1.8 %. Its pulse_delay differs by 1 to 46 ps, which moves every pulse alike and leaves the average spectrum unchanged. The spectrum uses the pulse bench's figures, and the script prints both sets.
 
 The target does not check the peak limit of the same rule (0 dBm in 50 MHz). It is not simulated here.
