@@ -96,6 +96,15 @@ SECTIONS = [
     ("Model", [
         Line("rate of the model against transistors", "row:model_rate", missing="not built"),
     ]),
+    ("Logic", [
+        Line("failed checks of the logic bench", "row:logic_bench", "Icarus, RTL around the model"),
+        Line("outputs unknown after reset", "row:logic_reset", "Icarus, RTL alone"),
+        Line("routing, antenna and unrouted-net violations", "row:flow_violations", "stock flow"),
+        Line("setup slack", "row:flow_setup", "slow and fast Liberty, 5 % derate"),
+        Line("hold slack", "row:flow_hold", "slow and fast Liberty, 5 % derate"),
+        Line("ppm_logic area", "flow.area_um2", "stock flow, placed cells without fill", "um2"),
+        Line("ppm_logic standard cells", "flow.cells", "stock flow, without fill"),
+    ]),
 ]
 
 
@@ -225,12 +234,12 @@ def row_cells(line, run, rows, benches, values, report_items):
     if not found:
         missing = "not built" if bench not in benches else line.missing
         status = "pending" if report_items.get(name, {}).get("pending") else "not met"
-        return [line.label, conditions_text(row), missing, missing, missing, unit, limit_text(row), status,
+        return [line.label, line.conditions or conditions_text(row), missing, missing, missing, unit, limit_text(row), status,
                 f"{bench} bench" + ("" if bench in benches else ", not built")]
     numbers = [v for _, v in found]
     typical = [v for where, v in found if where.split()[0] == "tt"]
     source = f"{bench} bench, " + ("model against " if bench == "model" else "") + netlist(run, bench)
-    return [line.label, conditions_text(row), number(min(numbers)), span(typical) or "-",
+    return [line.label, line.conditions or conditions_text(row), number(min(numbers)), span(typical) or "-",
             number(max(numbers)), unit, limit_text(row), status_of(row, numbers, report_items), source]
 
 

@@ -1,4 +1,4 @@
-"""Figures that the pulse and tx decks leave to Python."""
+"""Figures that the pulse, tx and ppm decks leave to Python."""
 
 import os
 import re
@@ -101,7 +101,15 @@ def tx_figures(folder):
     return result
 
 
-BENCHES = {"pulse": pulse_figures, "tx": tx_figures}
+def ppm_figures(folder):
+    table = read_table(folder / "ppm_run.txt")
+    return train.ppm_figures(
+        column(table, "time"), column(table, "v(load)"), column(table, "frame"),
+        column(table, "data"), column(table, "v(pd)"), column(table, "v(src)"),
+        -column(table, "i(vsupply)"), supply())
+
+
+BENCHES = {"pulse": pulse_figures, "tx": tx_figures, "ppm": ppm_figures}
 
 
 def main(argv=None):

@@ -8,6 +8,7 @@ VALID = 0.100
 SPUR = 0.030
 MERGE = 2e-9
 PAIRING = 5e-9
+PLACEMENT = 30e-9
 
 
 class TrainError(ValueError):
@@ -83,6 +84,47 @@ def clean_periods(pulses, edges):
     return max(len(valid) - 1, 0)
 
 
+def frame_bits(rises, falls, time, data, level):
+    """The bit that steers each frame: 0 for the first after enable, then data as the frame before ends.
+
+    The logic takes data a few ns after frame falls, and the host changes it only after
+    frame rises, so data is read midway between each falling edge and the next rising one.
+    """
+    bits = [0]
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise TrainError(f"the frame from {start * 1e6:.4f} us holds {len(inside)} falling edges, not one")
+        bits.append(int(np.interp(0.5 * (inside[0] + end), time, data) > level))
+    return bits
+
+
+def good_frames(pulses, rises, falls, bits, window=PLACEMENT):
+    """Complete frames that hold exactly one valid pulse where their bit puts it, and nothing else.
+
+    The count is 0 if any excursion in the run is not a valid pulse within the window after
+    the rising frame edge of a frame whose bit is 0, or after the falling edge of one whose bit is 1.
+    """
+    starts = list(rises)
+    ends = list(rises[1:]) + [np.inf]
+    held = [0] * len(starts)
+    for event in pulses:
+        frame = next((k for k, (start, end) in enumerate(zip(starts, ends)) if start <= event.time < end), None)
+        if frame is None or not event.valid:
+            return 0
+        if bits[frame] == 0:
+            edge = starts[frame]
+        else:
+            inside = falls[(falls > starts[frame]) & (falls < ends[frame])]
+            if len(inside) == 0:
+                return 0
+            edge = inside[0]
+        if not 0 <= event.time - edge <= window:
+            return 0
+        held[frame] += 1
+    return sum(1 for k in range(len(starts) - 1) if held[k] == 1)
+
+
 def first_pulse(pulses, enable):
     valid = [e for e in pulses if e.valid and e.time > enable]
     if not valid:
@@ -129,3 +171,32 @@ def figures(time, load, clk, pd, supply, current, vdd):
         except TrainError as error:
             notes.append(f"{name}: {error}")
     return result, notes
+
+
+def frame_power(time, volts, current, rises):
+    """Mean supply power over the whole frames between the first and the last rising frame edge."""
+    start, end = rises[0], rises[-1]
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    power = np.interp(grid, time, volts * current)
+    return np.trapezoid(power, grid) / (end - start)
+
+
+def ppm_figures(time, load, frame, data, pd, supply, current, vdd):
+    """The ppm figures from one run: time, load, frame, data at the macro pin, pd, supply node, supply current."""
+    half = 0.5 * vdd
+    enables = crossings(time, pd, half, rising=False)
+    if len(enables) != 1:
+        raise TrainError(f"pd falls {len(enables)} times, not once")
+    rises = crossings(time, frame, half, rising=True)
+    falls = crossings(time, frame, half, rising=False)
+    rises = rises[rises > enables[0]]
+    if len(rises) < 2:
+        raise TrainError("frame rises fewer than twice after enable")
+    bits = frame_bits(rises, falls, time, data, half)
+    pulses = events(time, load)
+    pairs = {(a, b) for a, b in zip(bits[:-1], bits[1:])}
+    return {"good_frames": good_frames(pulses, rises, falls, bits),
+            "frames": len(rises) - 1,
+            "ones": sum(bits),
+            "bit_pairs": len(pairs),
+            "power_uw": frame_power(time, supply, current, rises) * 1e6}

@@ -1,0 +1,104 @@
+"""Pulse-position figures on synthetic modulated runs."""
+
+import numpy as np
+import pytest
+
+from catapulse import train
+
+VDD = 1.2
+PERIOD = 1.05e-6
+ENABLE = 0.2e-6
+FIRST_EDGE = 0.9e-6
+DELAY = 3e-9
+IDLE = 10e-6
+PATTERN = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+
+
+def burst(time, centre, amplitude, sigma=60e-12, carrier=6.5e9):
+    x = time - centre
+    return amplitude * np.exp(-x ** 2 / (2 * sigma ** 2)) * np.cos(2 * np.pi * carrier * x)
+
+
+def run(pattern=PATTERN, frames=10, amplitude=0.2, moves=None, spurs=(), end=None):
+    """Frames after enable, with data changing after each rising frame edge and a pulse where each bit puts it."""
+    rises = FIRST_EDGE + PERIOD * np.arange(frames + 1)
+    falls = rises + 0.5 * PERIOD
+    end = rises[-1] + 0.2 * PERIOD if end is None else end
+    moves = moves or {}
+
+    # frame k is steered by data as frame k - 1 ends, the first one by the cleared bit
+    bits = [0] + [pattern[k % len(pattern)] for k in range(frames)]
+    centres = [(falls[k] if bit else rises[k]) + DELAY + moves.get(k, 0.0) for k, bit in enumerate(bits)]
+    centres = [c for c in centres if c < end - 1e-9] + [s[0] for s in spurs]
+    pieces = [np.linspace(0, end, 40001)]
+    for centre in centres:
+        pieces.append(np.arange(centre - 1e-9, centre + 1e-9, 2e-12))
+    for edge in np.concatenate((rises, falls, [ENABLE])):
+        pieces.append(edge + np.linspace(-2e-9, 2e-9, 41))
+    time = np.unique(np.concatenate(pieces))
+    time = time[(time >= 0) & (time <= end)]
+
+    load = np.zeros_like(time)
+    for centre in centres[:len(centres) - len(spurs)]:
+        load += burst(time, centre, amplitude)
+    for centre, height in spurs:
+        load += burst(time, centre, height)
+    frame = np.zeros_like(time)
+    data = np.zeros_like(time)
+    for k, (r, f) in enumerate(zip(rises, falls)):
+        frame += VDD * ((time >= r) & (time < f))
+        data += VDD * pattern[k % len(pattern)] * ((time >= r + 5e-9) & (time < r + PERIOD + 5e-9))
+    pd = np.where(time < ENABLE, VDD, 0.0)
+    supply = np.full_like(time, VDD)
+    current = np.full_like(time, IDLE)
+    return time, load, frame, data, pd, supply, current
+
+
+def figures(**kwargs):
+    return train.ppm_figures(*run(**kwargs), VDD)
+
+
+def test_clean_pattern():
+    result = figures()
+    assert result["good_frames"] == 10
+    assert result["frames"] == 10
+    assert result["bit_pairs"] == 4
+    assert result["power_uw"] == pytest.approx(VDD * IDLE * 1e6, rel=1e-6)
+
+
+def test_pulse_at_the_wrong_half_gives_zero():
+    assert figures(moves={1: 0.5 * PERIOD})["good_frames"] == 0
+    assert figures(moves={3: -0.5 * PERIOD})["good_frames"] == 0
+
+
+def test_late_pulse_gives_zero():
+    assert figures(moves={5: 40e-9})["good_frames"] == 0
+
+
+def test_spur_gives_zero():
+    assert figures(spurs=[(3.3e-6, 0.05)])["good_frames"] == 0
+
+
+def test_spur_before_first_frame_gives_zero():
+    assert figures(spurs=[(0.5e-6, 0.05)])["good_frames"] == 0
+
+
+def test_second_pulse_in_a_frame_gives_zero():
+    assert figures(spurs=[(FIRST_EDGE + 2 * PERIOD + 0.5 * PERIOD + DELAY, 0.2)])["good_frames"] == 0
+
+
+def test_weak_pulses_give_zero():
+    assert figures(amplitude=0.08)["good_frames"] == 0
+
+
+def test_data_held_low_sends_every_pulse_at_the_start():
+    result = figures(pattern=[0])
+    assert result["good_frames"] == 10
+    assert result["ones"] == 0
+    assert result["bit_pairs"] == 1
+
+
+def test_pd_must_fall_once():
+    time, load, frame, data, pd, supply, current = run()
+    with pytest.raises(train.TrainError):
+        train.ppm_figures(time, load, frame, data, np.zeros_like(pd), supply, current, VDD)

@@ -6,6 +6,8 @@ An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger set
 
 The last inverter of pulse_core runs from vreg, a regulated rail of about 0.76 to 0.97 V, so the spike does not follow the supply. vreg is set by two stacked NMOS diodes fed from the reference and buffered by a PMOS follower onto 4.1 pF of MIM. No resistor carries that current, so the rail moves with the current's mismatch only through the diodes' overdrive. It rises when hot and on slow devices, which offsets the weaker HBT and slower edges there. The reference averages its HBTs over four Q1 and thirty-two Q2 devices. The pre-bias of the impulse stage follows a replica of four npn13G2 devices through a PMOS level shift and a PMOS follower, with an NMOS booster that charges its 9.6 pF bypass after enable.
 
+The macro does not modulate yet. Its pulse-position logic, ppm_logic, is written in SystemVerilog, checked in Icarus around the model and taken through the stock OpenROAD flow, but it is not wired into the macro until edge_chain has its one-shots (see signoff/pending).
+
 ```
             +-----------+ vbp,vbn +------------+ clk  +------------+ edge  +-----------------------------+ out
  pd ---+--->| ptat_ref  |-------->| relax_osc  |----->| edge_chain |------>| pulse_core                  |-----+---- L_tank (Q=10) --- vdd
@@ -77,7 +79,8 @@ You need these on the machine:
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list;
 - Python 3.11 with the packages of requirements.txt (numpy, scipy, matplotlib, pygmid, pytest), which `make` installs;
 - KLayout 0.30 or later on the PATH as `klayout`, which draws pulse_core with the kit's PCells;
-- Icarus Verilog 12 or later (`iverilog` and `vvp`), which runs the SystemVerilog model;
+- Icarus Verilog 12 or later (`iverilog` and `vvp`), which runs the SystemVerilog model and the logic benches;
+- the OpenROAD flow scripts at `$FLOW_HOME` with the ihp-sg13g2 platform, and `yosys` and `openroad` on the PATH, which take ppm_logic to placed and routed standard cells;
 - GNU make and patch.
 
 ## Use
@@ -87,9 +90,9 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds the sizing tables, draws pulse_core and runs the whole transmitter (bench tx) at tt on its extracted netlist, printing its figures |
-| `make test` | runs the Python tests, draws pulse_core and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs ppm_logic through the stock flow when its inputs have changed, runs the Python tests, draws pulse_core and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one corner, `make layout` writes build/gds/pulse_core.gds and prints the emitter-path resistance, and `make plots` redraws the plots in doc/. signoff/pulse_core.toml signs off the drawn core alone: DRC, LVS and the core bench on its extracted netlist, and the planted layout fault. `make crossings` runs every block's shortest bench at the crossing corners of benches/crossings.toml. The model bench (`make bench BENCH=model CORNER=fast_hot`) measures the oscillator's parameters from block runs at the corner, runs the SystemVerilog model in Icarus and prints its rate against the transistors'. `make spectrum` runs the model for 1,000 pulses at tt, slow_mixed and fast_mixed and compares the spectrum at the load with the FCC indoor UWB mask. The sizing tables (gm/ID, current density and intrinsic gain of sg13_lv_nmos and sg13_lv_pmos, npn13G2 Ic, gm, fT and Vbe, inverter delay against fan-out) are written to build/tables by `make tables`.
+While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one corner, `make layout` writes build/gds/pulse_core.gds and prints the emitter-path resistance, and `make plots` redraws the plots in doc/. signoff/pulse_core.toml signs off the drawn core alone: DRC, LVS and the core bench on its extracted netlist, and the planted layout fault. `make crossings` runs every block's shortest bench at the crossing corners of benches/crossings.toml. The model bench (`make bench BENCH=model CORNER=fast_hot`) measures the oscillator's parameters from block runs at the corner, runs the SystemVerilog model in Icarus and prints its rate against the transistors'. `make spectrum` runs the model for 1,000 pulses at tt, slow_mixed and fast_mixed and compares the spectrum at the load with the FCC indoor UWB mask. `make logic` runs ppm_logic through the stock flow (logic/flow.sh, results under build/flow) when its RTL, constraints, configuration or script have changed, and writes its routed netlist as a SPICE subcircuit of the kit's standard cells to build/logic/ppm_logic.spice. `make bench BENCH=flow` prints its violations, slack, area and cell count, and `make bench BENCH=logic` runs the self-checking Icarus bench of ppm_logic around the model (`python3 -m catapulse.logic bench`). The sizing tables (gm/ID, current density and intrinsic gain of sg13_lv_nmos and sg13_lv_pmos, npn13G2 Ic, gm, fT and Vbe, inverter delay against fan-out) are written to build/tables by `make tables`.
 
 ## Layout of the project
 
@@ -99,6 +102,7 @@ While designing, `make bench BENCH=osc CORNER=slow_cold` runs one bench at one c
 | benches/ | ngspice decks and the external network |
 | catapulse/ | Python: sizing tables, pulse and train metrics, post scripts, the model bench and the spectrum |
 | model/ | the real-number SystemVerilog model and its testbench |
+| logic/ | ppm_logic in SystemVerilog, its Icarus benches, and its flow script, configuration and constraints |
 | layout/ | the KLayout script that draws pulse_core, and its plot |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for planted bugs |

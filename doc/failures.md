@@ -53,6 +53,10 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **The larger mirrors slowed the reference and the first pulse came out too strong.** The first cut of the change also doubled W and L of ptat_ref's mirrors and of XMPT, for matching. The gate area on vbp rose about tenfold, the reference took 1.56 to 2.18 us to settle within 5 % on the schematic, and vref, set by the diodes' overdrive, followed the start-up overshoot of the current up to 1.2 V. The first pulse in the tx bench reached 404 mV at fast_hot with the collector at 1.652 V. The mirrors went back to the unit's size, the kick device to 0.15/8 um, and the vbp filter to 0.1 pF, which gives 0.58 to 0.77 us. The follower's gate had 120 um2 on a 200 nA sink, which held vreg 80 mV above vref at the first edge; a 30/1 um follower on a 400 nA shift tracks it, and the collector through the train stays at 1.46 V at fast_hot and fast_mixed.
 
+## edge_chain
+
+**The first cut of the one-shots broke the power-down current and the tx bench.** edge_chain was given two one-shots (an RC of 74 kohm of rppd into 122 fF of MIM, restored by three inverters, with w of 5.7 to 10.1 ns over the corners and limits), a three-stage buffer from fire to edge and a frame buffer for 1 pF, and ppm_logic's standard cells went between its halves. In single-corner runs of 2026-12-23 on that working tree, the pulse, osc, model and core figures held, but the sleep bench read 638.7 nA at fast_hot against the 500 nA limit (459 nA before). A deck of edge_chain and ppm_logic alone in power-down at fast_hot, 85 C, 1.32 V put 110 nA in ppm_logic's 13 cells and 71 nA in edge_chain. ppm_logic alone would take the macro over the limit, so smaller inverters cannot mend it, and the logic's supply or its cells have to change. The tx bench at tt, 85 C, 1.32 V also stopped with "timestep too small" in the reference's HBTs as a one-shot ended, and a bench of data changing at the sampling instant needed a 0.5 ns step cap and trtol=1 to avoid the same stall, at about 7 minutes of CPU a corner. The cut was not taken in, and the macro keeps its single-inverter edge_chain until both are mended.
+
 ## Layout
 
 **The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
