@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from catapulse import train
+from waveforms import carrier_burst as burst, train_grid
 
 VDD = 1.2
 PERIOD = 1.05e-6
@@ -14,9 +15,6 @@ IDLE = 10e-6
 PATTERN = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
 
 
-def burst(time, centre, amplitude, sigma=60e-12, carrier=6.5e9):
-    x = time - centre
-    return amplitude * np.exp(-x ** 2 / (2 * sigma ** 2)) * np.cos(2 * np.pi * carrier * x)
 
 
 def run(pattern=PATTERN, frames=10, amplitude=0.2, moves=None, spurs=(), end=None):
@@ -30,13 +28,7 @@ def run(pattern=PATTERN, frames=10, amplitude=0.2, moves=None, spurs=(), end=Non
     bits = [0] + [pattern[k % len(pattern)] for k in range(frames)]
     centres = [(falls[k] if bit else rises[k]) + DELAY + moves.get(k, 0.0) for k, bit in enumerate(bits)]
     centres = [c for c in centres if c < end - 1e-9] + [s[0] for s in spurs]
-    pieces = [np.linspace(0, end, 40001)]
-    for centre in centres:
-        pieces.append(np.arange(centre - 1e-9, centre + 1e-9, 2e-12))
-    for edge in np.concatenate((rises, falls, [ENABLE])):
-        pieces.append(edge + np.linspace(-2e-9, 2e-9, 41))
-    time = np.unique(np.concatenate(pieces))
-    time = time[(time >= 0) & (time <= end)]
+    time = train_grid(end, centres, np.concatenate((rises, falls, [ENABLE])), points=40001)
 
     load = np.zeros_like(time)
     for centre in centres[:len(centres) - len(spurs)]:

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from catapulse import post, train
+from waveforms import carrier_burst as burst, train_grid
 
 VDD = 1.2
 PERIOD = 1.05e-6
@@ -12,9 +13,6 @@ FIRST_EDGE = 0.9e-6
 DELAY = 0.3e-9
 
 
-def burst(time, centre, amplitude, sigma=60e-12, carrier=6.5e9):
-    x = time - centre
-    return amplitude * np.exp(-x ** 2 / (2 * sigma ** 2)) * np.cos(2 * np.pi * carrier * x)
 
 
 def run(end=8.5e-6, at_rise=0.2, at_fall=0.0, spurs=(), skip=(), idle=2e-6, charge=1e-12):
@@ -22,13 +20,8 @@ def run(end=8.5e-6, at_rise=0.2, at_fall=0.0, spurs=(), skip=(), idle=2e-6, char
     rises = np.arange(FIRST_EDGE, end - 10e-9, PERIOD)
     falls = rises + 0.5 * PERIOD
     centres = [r + DELAY for k, r in enumerate(rises) if k not in skip]
-    pieces = [np.linspace(0, end, 20001)]
-    for centre in list(centres) + [f + DELAY for f in falls] + [s[0] for s in spurs]:
-        pieces.append(np.arange(centre - 1e-9, centre + 1e-9, 2e-12))
-    for edge in np.concatenate((rises, falls, [ENABLE])):
-        pieces.append(edge + np.linspace(-2e-9, 2e-9, 41))
-    time = np.unique(np.concatenate(pieces))
-    time = time[(time >= 0) & (time <= end)]
+    time = train_grid(end, list(centres) + [f + DELAY for f in falls] + [s[0] for s in spurs],
+                      np.concatenate((rises, falls, [ENABLE])))
 
     load = np.zeros_like(time)
     for centre in centres:

@@ -46,3 +46,20 @@ def derivative_inband(tau, order, band=(3.1e9, 10.6e9)):
 def write(path, time, volt):
     np.savetxt(path, np.column_stack((time, volt)), fmt="%.9e")
     return path
+
+
+def carrier_burst(time, centre, amplitude, sigma=60e-12, carrier=6.5e9):
+    """A pulse at the load: a 6.5 GHz carrier under a Gaussian envelope about its centre."""
+    x = time - centre
+    return amplitude * np.exp(-x ** 2 / (2 * sigma ** 2)) * np.cos(2 * np.pi * carrier * x)
+
+
+def train_grid(end, centres, edges, points=20001):
+    """A time grid for a run: even points, 2 ps through each pulse and fine points about each edge."""
+    pieces = [np.linspace(0, end, points)]
+    for centre in centres:
+        pieces.append(np.arange(centre - 1e-9, centre + 1e-9, 2e-12))
+    for edge in edges:
+        pieces.append(edge + np.linspace(-2e-9, 2e-9, 41))
+    time = np.unique(np.concatenate(pieces))
+    return time[(time >= 0) & (time <= end)]
