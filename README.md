@@ -19,12 +19,12 @@ The macro does not modulate yet. Its pulse-position logic, ppm_logic, is written
 
 ## Results
 
-Every extracted figure below comes from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, whose verdict was SIGNOFF OPEN: every row built so far is met, and the modulation rows, which are not built yet, stand in signoff/pending. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` at commit 591f7c0, whose circuits and layout are those of c2018d8, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic` at commit ba593d1. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
+Every extracted figure below comes from the CI run of `bash .ci/run` on a clean clone at commit 7b697a3 on 2026-12-23, which took 17.7 minutes. Its `signoff run signoff/catapulse.toml` ended SIGNOFF OPEN: every row built so far is met, and the ppm row, whose bench is not built yet, stands in signoff/pending with the other parts not built. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` in the same CI run, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic` at commit ba593d1, whose circuits are those of 7b697a3 (the pulse bench's step cap of 1 ns came later). Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block and the external network.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
 | envelope FWHM | at most 350 ps | 164.9 ps | fast_hot, 85 C, 1.08 V | extracted core | 164.8 ps | 185 ps | met |
-| peak at the 50 ohm load | at least 100 mV | 128.9 mV | slow_mixed, 85 C, 1.08 V | extracted core | 137.8 mV | 28.9 mV | met |
+| peak at the 50 ohm load | at least 100 mV | 128.7 mV | slow_mixed, 85 C, 1.08 V | extracted core | 137.8 mV | 28.7 mV | met |
 | peak under mismatch, mean less three sigma of 30 samples | at least 100 mV | 106.3 mV | slow_mixed, -40 C, 1.08 V | extracted core | | 6.3 mV | met |
 | in-band energy, 3.1 to 10.6 GHz | at least 70 % | 76.3 % | slow_cold, -40 C, 1.08 V | extracted core | 78.1 % | 6.3 % | met |
 | collector maximum | at most 1.6 V | 1.518 V | fast_mixed, 85 C, 1.32 V | extracted core | 1.525 V | 0.082 V | met |
@@ -46,8 +46,14 @@ Every extracted figure below comes from `signoff run signoff/catapulse.toml` at 
 | reference start-up | at most 1 us | 0.843 us | tt | extracted core as load | | | met |
 | reference loop gain | at most 0.7 | 0.269 | slow_cold | schematic | | | met |
 | rate of the SystemVerilog model against the transistors | at most 3 % | 0.66 % | slow_cold | model against block runs | | 2.34 % | met |
+| failed checks of the logic bench around the model | 0 | 0 | Icarus, 98 frames | RTL | | | met |
+| logic outputs unknown after reset | 0 | 0 | Icarus | RTL | | | met |
+| violations after the stock flow | 0 | 0 | routing, antenna, unrouted nets | ppm_logic routed | | | met |
+| setup slack, 5 % derate | at least 0 ns | 1.369 ns | slow and fast Liberty | ppm_logic routed | | | met |
+| hold slack, 5 % derate | at least 0 ns | 302.0 ns | slow and fast Liberty | ppm_logic routed | | | met |
+| frames at the position of their bit | at least 8 | not built | | | | | not built |
 
-The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 130.8 mV and a sigma of 8.2 mV; at 85 C and 1.08 V the sigma is 4.9 mV and the mean less three sigma 114.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 3.2 mV when cold. At tt the energy per pulse is 16.5 pJ (15.61 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 160.2 mV (-40 C, 1.08 V) to 201.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
+The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 130.8 mV and a sigma of 8.2 mV; at 85 C and 1.08 V the sigma is 4.9 mV and the mean less three sigma 114.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 3.2 mV when cold. At tt the energy per pulse is 16.5 pJ (15.61 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 160.3 mV (-40 C, 1.08 V) to 201.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.023 V on the extracted core, so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA. The ic_peak row reads the current at pulse_core's out port, because the extracted netlist renumbers the four parallel devices; that current also carries the out node's own capacitance, which on the schematic adds 0.4 % to the devices' summed collector current.
