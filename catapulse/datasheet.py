@@ -195,6 +195,10 @@ def bench_folders(run, bench):
 
 
 def netlist(run, bench):
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed standard cells"
     folders = bench_folders(run, bench)
     if not folders:
         return ""

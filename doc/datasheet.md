@@ -120,13 +120,13 @@ Every figure below comes from `signoff run signoff/catapulse.toml` at commit 7b6
 | **Model** | | | | | | | | |
 | rate of the model against transistors | each corner at its own supply and temperature | 0.392 | 0.5093 | 0.6567 | % | at most 3 | met | model bench, model against block runs, pulse_core extracted, the other blocks schematic |
 | **Logic** | | | | | | | | |
-| failed checks of the logic bench | Icarus, RTL around the model | 0 | 0 | 0 |  | at most 0 | met | logic bench, schematic |
-| outputs unknown after reset | Icarus, RTL alone | 0 | 0 | 0 |  | at most 0 | met | logic bench, schematic |
-| routing, antenna and unrouted-net violations | stock flow | 0 | 0 | 0 |  | at most 0 | met | flow bench, schematic |
-| setup slack | slow and fast Liberty, 5 % derate | 1.369 | 1.369 | 1.369 | ns | at least 0 | met | flow bench, schematic |
-| hold slack | slow and fast Liberty, 5 % derate | 302 | 302 | 302 | ns | at least 0 | met | flow bench, schematic |
-| ppm_logic area | stock flow, placed cells without fill | 152.4 | 152.4 | 152.4 | um2 | none | no limit | flow bench, schematic |
-| ppm_logic standard cells | stock flow, without fill | 13 | 13 | 13 |  | none | no limit | flow bench, schematic |
+| failed checks of the logic bench | Icarus, RTL around the model | 0 | 0 | 0 |  | at most 0 | met | logic bench, RTL in Icarus |
+| outputs unknown after reset | Icarus, RTL alone | 0 | 0 | 0 |  | at most 0 | met | logic bench, RTL in Icarus |
+| routing, antenna and unrouted-net violations | stock flow | 0 | 0 | 0 |  | at most 0 | met | flow bench, routed standard cells |
+| setup slack | slow and fast Liberty, 5 % derate | 1.369 | 1.369 | 1.369 | ns | at least 0 | met | flow bench, routed standard cells |
+| hold slack | slow and fast Liberty, 5 % derate | 302 | 302 | 302 | ns | at least 0 | met | flow bench, routed standard cells |
+| ppm_logic area | stock flow, placed cells without fill | 152.4 | 152.4 | 152.4 | um2 | none | no limit | flow bench, routed standard cells |
+| ppm_logic standard cells | stock flow, without fill | 13 | 13 | 13 |  | none | no limit | flow bench, routed standard cells |
 
 <!-- end electrical characteristics -->
 
