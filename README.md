@@ -53,7 +53,7 @@ Every extracted figure below comes from the CI run of `bash .ci/run` on a clean 
 | hold slack, 5 % derate | at least 0 ns | 302.0 ns | slow and fast Liberty | ppm_logic routed | | | met |
 | frames at the position of their bit | at least 8 | not built | | | | | not built |
 
-The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 130.8 mV and a sigma of 8.2 mV; at 85 C and 1.08 V the sigma is 4.9 mV and the mean less three sigma 114.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 3.2 mV when cold. At tt the energy per pulse is 16.5 pJ (15.61 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 160.3 mV (-40 C, 1.08 V) to 201.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
+The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 130.8 mV and a sigma of 8.1 mV; at 85 C and 1.08 V the sigma is 4.9 mV and the mean less three sigma 114.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 3.1 mV when cold. At tt the energy per pulse is 16.5 pJ (15.61 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 160.3 mV (-40 C, 1.08 V) to 201.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.023 V on the extracted core, so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA. The ic_peak row reads the current at pulse_core's out port, because the extracted netlist renumbers the four parallel devices; that current also carries the out node's own capacitance, which on the schematic adds 0.4 % to the devices' summed collector current.

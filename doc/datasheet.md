@@ -205,7 +205,7 @@ The following are the known shortfalls of this version.
 | rate within 20 % of 1 MHz (stretch row, 0.8 to 1.2 MHz, on the trimmed rate) | not built | The trim and its bench are not built. Untrimmed, the rate spans 0.769 MHz at slow_cold, -40 C, 1.08 V to 1.197 MHz on the schematic, because the spread of rppd and cap_cmim alone takes the whole window. The row gates nothing, and the rate meets the specification's limit of 0.65 to 1.4 MHz at every corner. |
 | npn13G2 vbe within the model's stated range of 0.65 to 0.96 V | exceeded at -40 C | The impulse stage's vbe peaks at up to 1.023 V on the extracted core, so the figures at -40 C rely on the model outside its stated range. The peak collector current stays within the stated 24 mA. |
 | equal pulses from enable | not met | The first pulse is up to 1.57 times the later ones on the extracted core, as described under power-down and enable. |
-| peak sigma under mismatch of 5 mV or less | missed when cold | 8.2 mV at slow_mixed, -40 C, 1.08 V (4.9 mV at 85 C). The row itself, the mean less three sigma, is met with 106.3 mV. |
+| peak sigma under mismatch of 5 mV or less | missed when cold | 8.1 mV at slow_mixed, -40 C, 1.08 V (4.9 mV at 85 C) in the CI run at commit 7b697a3. The row itself, the mean less three sigma, is met with 106.3 mV. |
 | power-down current budget of 300 nA | exceeded | 459 nA at fast_hot against the limit of 500 nA. The leakage was not broken down by device. |
 | FCC peak limit, 0 dBm in 50 MHz | not simulated | `make spectrum` checks the average mask and the GNSS lines only. |
 | GNSS limit, -85.3 dBm in 1 kHz | missed by 0.18 dB | At fast_hot, -40 C, 1.32 V, the line at 1.609 GHz reaches -85.12 dBm in `make spectrum` at commit b71980a. A fixed rate puts each line's power into one 1 kHz bandwidth. Not mended yet. |

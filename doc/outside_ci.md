@@ -34,7 +34,7 @@ The peak collector current missed at slow_fast_passives, 85 C, 1.32 V: 24.8 mA a
 
 ## Time step
 
-The pulse bench lets the truncation-error control refine a 0.2 ns step with `trtol=1`. It was compared once with a run whose maximum step is 2 ps with the default `trtol`, on 2026-12-22 at commit 62f7f6a, on the extracted core at its weakest case then (fast_hot, -40 C, 1.32 V). It was not repeated on the present core.
+Until commit 85edb82 the pulse bench let the truncation-error control refine a 0.2 ns step with `trtol=1`. It was compared once with a run whose maximum step is 2 ps with the default `trtol`, on 2026-12-22 at commit 62f7f6a, on the extracted core at its weakest case then (fast_hot, -40 C, 1.32 V). It was not repeated on the present core.
 
 | figure | bench step | fine step |
 |---|---|---|
@@ -44,7 +44,7 @@ The pulse bench lets the truncation-error control refine a 0.2 ns step with `trt
 | ic_peak_ma | 10.06 | 10.06 |
 | vc_max_v | 1.4228 | 1.4224 |
 
-The bench step reads the peak 0.3 mV high and the FWHM 2 ps wide. The tx and sleep benches limit the step to 0.5 ns, because 1 and 2 ns let the cold HBT models stall at the first clk edge. An earlier comparison of the tx bench at tt, at 1 ns against 0.1 ns, agreed in power and clean periods.
+The bench step reads the peak 0.3 mV high and the FWHM 2 ps wide. The tx and sleep benches limit the step to 0.5 ns, because 1 and 2 ns let the cold HBT models stall at the first clk edge. An earlier comparison of the tx bench at tt, at 1 ns against 0.1 ns, agreed in power and clean periods. Since commit 85edb82 the pulse bench caps its step at 1 ns instead of its 0.2 ns print step, which halves its CPU time. In single runs of 2026-12-23 at slow_mixed, 85 C, 1.08 V on the extracted core (`signoff sim signoff/catapulse.toml pulse --samples 0`), the peak read 128.7 mV against 128.9 mV with the 0.2 ns step, the FWHM 161.9 against 161.7 ps, and the in-band share 87.39 % in both. The comparison with the 2 ps step was not repeated with the 1 ns cap.
 
 ## Long-train spectrum
 
