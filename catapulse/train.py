@@ -132,6 +132,14 @@ def first_pulse(pulses, enable):
     return valid[0].time - enable
 
 
+def first_ratio(pulses, enable):
+    """Peak of the first valid pulse after enable over the median peak of the later ones."""
+    valid = [e for e in pulses if e.valid and e.time > enable]
+    if len(valid) < 2:
+        raise TrainError("fewer than two valid pulses after enable")
+    return valid[0].peak / float(np.median([e.peak for e in valid[1:]]))
+
+
 def rate(pulses):
     valid = [e for e in pulses if e.valid]
     if len(valid) < 2:
@@ -164,6 +172,7 @@ def figures(time, load, clk, pd, supply, current, vdd):
               "valid_pulses": sum(e.valid for e in pulses)}
     notes = []
     for name, make in (("first_pulse_us", lambda: first_pulse(pulses, enable) * 1e6),
+                       ("first_ratio", lambda: first_ratio(pulses, enable)),
                        ("rate_mhz", lambda: rate(pulses) * 1e-6),
                        ("power_uw", lambda: mean_power(time, supply, current, pulses) * 1e6)):
         try:

@@ -15,17 +15,22 @@ DELAY = 0.3e-9
 
 
 
-def run(end=8.5e-6, at_rise=0.2, at_fall=0.0, spurs=(), skip=(), idle=2e-6, charge=1e-12):
-    """A run with clk, a pulse after each rising edge and optional extras."""
+def run(end=8.5e-6, at_rise=0.2, at_fall=0.0, spurs=(), skip=(), idle=2e-6, charge=1e-12, peaks=None):
+    """A run with clk, a pulse after each rising edge and optional extras.
+
+    peaks maps the index of a rising edge to the amplitude of its own pulse.
+    """
+    peaks = peaks or {}
     rises = np.arange(FIRST_EDGE, end - 10e-9, PERIOD)
     falls = rises + 0.5 * PERIOD
-    centres = [r + DELAY for k, r in enumerate(rises) if k not in skip]
+    kept = [k for k in range(len(rises)) if k not in skip]
+    centres = [rises[k] + DELAY for k in kept]
     time = train_grid(end, list(centres) + [f + DELAY for f in falls] + [s[0] for s in spurs],
                       np.concatenate((rises, falls, [ENABLE])))
 
     load = np.zeros_like(time)
-    for centre in centres:
-        load += burst(time, centre, at_rise)
+    for k, centre in zip(kept, centres):
+        load += burst(time, centre, peaks.get(k, at_rise))
     if at_fall:
         for f in falls:
             if f + DELAY < end:
@@ -47,6 +52,10 @@ def run(end=8.5e-6, at_rise=0.2, at_fall=0.0, spurs=(), skip=(), idle=2e-6, char
 def figures(*args, **kwargs):
     result, notes = train.figures(*run(*args, **kwargs), VDD)
     return result
+
+
+def figures_and_notes(*args, **kwargs):
+    return train.figures(*run(*args, **kwargs), VDD)
 
 
 def test_clean_train():
@@ -107,6 +116,41 @@ def test_first_pulse_is_the_earliest_valid():
     assert late["first_pulse_us"] == pytest.approx((FIRST_EDGE + PERIOD + DELAY - ENABLE) * 1e6, abs=1e-4)
 
 
+def test_first_ratio_known_answers():
+    assert figures()["first_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures(peaks={0: 0.3})["first_ratio"] == pytest.approx(1.5, rel=1e-3)
+    assert figures(peaks={0: 0.16})["first_ratio"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_first_ratio_takes_median_of_later_pulses():
+    result = figures(peaks={0: 0.3, 4: 0.6})
+    assert result["first_ratio"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_first_ratio_ignores_spurs_below_valid():
+    spurs = [(0.5e-6, 0.09), (4.0e-6, 0.06), (6.0e-6, 0.09)]
+    result = figures(peaks={0: 0.3}, spurs=spurs)
+    assert result["valid_pulses"] == 8
+    assert result["first_ratio"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_first_ratio_ignores_pulse_before_enable():
+    result = figures(peaks={0: 0.3}, spurs=[(0.1e-6, 0.6)])
+    assert result["first_ratio"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_first_ratio_starts_at_first_valid_pulse():
+    result = figures(peaks={0: 0.08, 1: 0.3})
+    assert result["first_ratio"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_first_ratio_needs_two_valid_pulses():
+    for kwargs in ({"skip": range(1, 8)}, {"at_rise": 0.08}, {"at_rise": 0.08, "peaks": {2: 0.2}}):
+        result, notes = figures_and_notes(**kwargs)
+        assert "first_ratio" not in result
+        assert any(note.startswith("first_ratio:") for note in notes)
+
+
 def test_events_keep_peak_of_larger_lobe_both_orders():
     time = np.arange(0, 4e-9, 1e-12)
     for first, second in ((0.12, -0.3), (-0.3, 0.12)):
@@ -154,6 +198,7 @@ def test_post_tx_reads_named_columns(tmp_path, monkeypatch):
                 (time, load, clk, pd, supply, -current))
     result = post.tx_figures(tmp_path)
     assert result["clean_periods"] == 7
+    assert result["first_ratio"] == pytest.approx(1.0, abs=1e-3)
     assert result["power_uw"] > 0
 
 
