@@ -64,9 +64,9 @@ plots: tables layout
 	$(PYTHON) -m catapulse.plots
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
 
-# 1000-pulse spectrum of the model against the FCC indoor mask, outside CI
+# 1000-pulse spectrum of the model against the FCC indoor mask at every corner's supply and temperature limits, outside CI
 spectrum: $(DEPS) layout
-	$(PYTHON) -m catapulse.spectrum tt fast_mixed slow_mixed slow_cold:1.32:85 fast_hot:1.32:-40
+	$(PYTHON) -m catapulse.spectrum
 
 clean:
 	rm -rf build

@@ -1,13 +1,18 @@
 """Long-train spectrum against the FCC indoor UWB mask."""
 
 import argparse
+import functools
 import json
 import math
+import multiprocessing
+import numbers
+import os
 import re
 import subprocess
 import sys
 import time as clock
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +25,6 @@ CONFIG = "signoff/catapulse.toml"
 LIMITS = ROOT / "signoff" / "catapulse.limits.toml"
 BUILD = ROOT / "build" / "spectrum"
 DOC = ROOT / "doc"
-CORNERS = ("tt", "fast_mixed", "slow_mixed", "slow_cold:1.32:85", "fast_hot:1.32:-40")
 
 PULSES = 1000
 LOAD = 50.0
@@ -31,6 +35,7 @@ HIGH = 12e9
 EDGE_BEFORE = post.PULSE_BEFORE
 CHECKS = (1.61e9, 3.1e9, 6e9, 10.6e9)
 PLOT_GROUP = 50
+PLOT_CASES = 4
 
 # 47 CFR 15.517(c), indoor UWB, average EIRP in dBm/MHz: (lower edge, upper edge, limit)
 MASK = (
@@ -74,22 +79,70 @@ def corner_name(case):
     return case.split(":", 1)[0]
 
 
+def case_folder(case):
+    return BUILD / case.replace(":", "_")
+
+
+def read_limits(limits=LIMITS):
+    try:
+        with open(limits, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SpectrumError(f"{limits}: {error}") from None
+
+
 def corner_conditions(corner, limits=LIMITS):
     """Supply and temperature of a corner, or of a case written CORNER:VDD:TEMP."""
+    corners = {entry.get("name"): entry for entry in read_limits(limits).get("corner", [])}
     if ":" in corner:
         try:
             name, vdd, temp = corner.split(":")
-            return float(vdd), float(temp)
+            vdd, temp = float(vdd), float(temp)
         except ValueError:
             raise SpectrumError(f"case {corner} is not CORNER:VDD:TEMP") from None
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    for entry in corners:
-        if entry.get("name") == corner:
-            if "vdd" not in entry or "temp" not in entry:
-                raise SpectrumError(f"corner {corner} has no vdd or temp in {limits}")
-            return float(entry["vdd"]), float(entry["temp"])
-    raise SpectrumError(f"corner {corner} is not in {limits}")
+        if name not in corners:
+            raise SpectrumError(f"corner {name} of case {corner} is not in {limits}")
+        return vdd, temp
+    if corner not in corners:
+        raise SpectrumError(f"corner {corner} is not in {limits}")
+    entry = corners[corner]
+    if "vdd" not in entry or "temp" not in entry:
+        raise SpectrumError(f"corner {corner} has no vdd or temp in {limits}")
+    return float(entry["vdd"]), float(entry["temp"])
+
+
+def default_cases(limits=LIMITS):
+    """Every corner at each supply and temperature that the pulse rows are checked at."""
+    content = read_limits(limits)
+    names = [entry.get("name") for entry in content.get("corner", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise SpectrumError(f"{limits} names no corners")
+
+    # collect the at lists of the pulse bench rows
+    supplies, temps = set(), set()
+    for row in content.get("spec", []):
+        if not str(row.get("figure", "")).startswith("pulse."):
+            continue
+        at = row.get("at", {})
+        for values, key in ((supplies, "vdd"), (temps, "temp")):
+            given = at.get(key, [])
+            values.update(float(value) for value in (given if isinstance(given, list) else [given]))
+    if not supplies or not temps:
+        raise SpectrumError(f"no pulse row of {limits} gives the vdd and temp it is checked at")
+
+    return [f"{name}:{vdd:g}:{temp:g}" for name in names for vdd in sorted(supplies) for temp in sorted(temps)]
+
+
+def check_cases(cases):
+    """Fail early on a case that cannot run, before any bench starts."""
+    if not cases:
+        raise SpectrumError("no case to run")
+    for case in cases:
+        corner_conditions(case)
+    folders = [case_folder(case).name for case in cases]
+    twice = sorted({case for case, folder in zip(cases, folders) if folders.count(folder) > 1})
+    if twice:
+        raise SpectrumError(f"cases {', '.join(twice)} share a run folder")
 
 
 def run_folder(spec, corner, vdd, temp):
@@ -110,8 +163,9 @@ def run_bench(bench, corner, vdd, temp, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{bench}.log"
 
-    # skip the mismatch samples, which the spectrum never reads
-    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner_name(corner),
+    # run on one core without mismatch samples
+    # The cases run side by side with one core each, and the spectrum never reads the samples.
+    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--samples", "0", "--corner", corner_name(corner),
                "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
     say(f"{corner}: {' '.join(command)}")
     with open(log, "w") as handle:
@@ -230,10 +284,14 @@ def band_name(band):
     return f"{low / 1e9:g} to {high / 1e9:g} GHz" if math.isfinite(high) else f"above {low / 1e9:g} GHz"
 
 
+def gnss_name(band):
+    return f"GNSS {band[0] / 1e6:.0f} to {band[1] / 1e6:.0f} MHz"
+
+
 def case_run(bench, corner, run):
     """Run a bench for a case under build/spectrum, or find the run already there."""
     vdd, temp = corner_conditions(corner)
-    out = BUILD / corner.replace(":", "_") / f"{bench}_bench"
+    out = case_folder(corner) / f"{bench}_bench"
     if run:
         return run_bench(bench, corner, vdd, temp, out)
     return run_folder(out / "spec" / bench, corner, vdd, temp)
@@ -278,13 +336,13 @@ def model_corner(corner, fit, count, bench=True):
     params, replaced = merge_params(bench_params, fit["params"])
     for name, (before, after) in replaced.items():
         say(f"{corner}: {name} {after:.5g} from the pulse bench in place of {before:.5g} from the model bench")
-    merged = BUILD / corner.replace(":", "_") / "params.txt"
+    merged = case_folder(corner) / "params.txt"
     model.write_params(params, merged, [f"model bench {corner} with pulse_* fitted to {fit['folder'].name}"])
 
     # run the model with data low and with random data
     tables = {}
     for data in model.PATTERNS:
-        train_folder = BUILD / corner.replace(":", "_") / ("train" if data == "low" else f"train_{data}")
+        train_folder = case_folder(corner) / ("train" if data == "low" else f"train_{data}")
         command = [sys.executable, "-m", "catapulse.model", "run", str(merged),
                    "--pulses", str(count), "--out", str(train_folder), "--data", data]
         say(f"{corner}: {' '.join(command[1:])}")
@@ -303,7 +361,7 @@ def frame_period(table):
 
 def analyse(corner, table, fit, data="low", period=None):
     began = clock.monotonic()
-    folder = BUILD / corner.replace(":", "_")
+    folder = case_folder(corner)
     corner = corner if data == "low" else f"{corner}, data {data}"
     edges, density, details = psd(table)
     level = dbm_per_mhz(density)
@@ -332,11 +390,11 @@ def analyse(corner, table, fit, data="low", period=None):
     lines = gnss_lines(table, period=period)
     for entry in lines:
         error = fit_error_db(fit, entry["freq"])
-        say(f"{corner}:   GNSS {entry['band'][0] / 1e6:.0f} to {entry['band'][1] / 1e6:.0f} MHz  "
+        say(f"{corner}:   {gnss_name(entry['band'])}  "
             f"line {entry['level']:.2f} dBm at {entry['freq'] / 1e6:.3f} MHz  limit {GNSS_LIMIT} dBm in 1 kHz  "
             f"margin {entry['margin']:.2f} dB, {'met' if entry['margin'] >= 0 else 'MISSED'}  "
             f"(fit over bench pulse {error:+.2f} dB)")
-    return {"edges": edges, "level": level, "worst": worst, "rate": rate, "gnss": lines}
+    return {"edges": edges, "level": level, "bands": found, "worst": worst, "rate": rate, "gnss": lines}
 
 
 def gnss_lines(table, load=LOAD, period=None):
@@ -365,7 +423,7 @@ def gnss_lines(table, load=LOAD, period=None):
     return found
 
 
-def run_label(reuse=False):
+def run_label(command):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True)
     if head.returncode != 0:
@@ -373,11 +431,136 @@ def run_label(reuse=False):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     commit = head.stdout.strip() + (" with local changes" if dirty else "")
-    command = "python3 -m catapulse.spectrum --reuse" if reuse else "make spectrum"
     return f"{command}, {clock.strftime('%Y-%m-%d')}, commit {commit}"
 
 
-def plot(results, label, count, path=DOC / "spectrum.png"):
+def run_case(case, pulses=PULSES, bench=True, fit_only=False):
+    """Fit, model runs and spectra of one case, as a pool worker runs it."""
+    began = clock.monotonic()
+    fit = fit_corner(case, bench=bench)
+    print_fit(case, fit)
+    if fit_only:
+        return {"seconds": clock.monotonic() - began}
+
+    tables = model_corner(case, fit, pulses, bench=bench)
+    result = {"low": analyse(case, tables["low"], fit)}
+    period = frame_period(tables["low"])
+    for data in model.PATTERNS[1:]:
+        result[data] = analyse(case, tables[data], fit, data, period)
+    result["seconds"] = clock.monotonic() - began
+    return result
+
+
+def use_build(build):
+    global BUILD
+    BUILD = Path(build)
+
+
+def describe(error):
+    if isinstance(error, (SpectrumError, FitError, post.PostError, pulse.PulseError, train.TrainError, OSError)):
+        return str(error)
+
+    # keep the worker's traceback for an error that no check raises
+    remote = f"\n{error.__cause__}" if error.__cause__ is not None else ""
+    return f"{type(error).__name__}: {error}{remote}"
+
+
+def run_cases(cases, task, jobs):
+    """Run task(case) for every case in a process pool; give the results and the errors by case."""
+    # keep numpy on one thread in every worker
+    # OpenBLAS otherwise starts a thread per core in each worker. Spawned workers read
+    # these at their own import of numpy, which is why the pool does not fork.
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[name] = "1"
+
+    results, failures = {}, {}
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=min(jobs, len(cases)), mp_context=context,
+                             initializer=use_build, initargs=(BUILD,)) as pool:
+        futures = {pool.submit(task, case): case for case in cases}
+        for number, future in enumerate(as_completed(futures), 1):
+            case = futures[future]
+            try:
+                results[case] = future.result()
+            except Exception as error:
+                failures[case] = describe(error)
+                say(f"{case} failed ({number} of {len(cases)}): {failures[case].splitlines()[0]}")
+                continue
+            seconds = results[case].get("seconds") if isinstance(results[case], dict) else None
+            took = f" in {seconds:.0f} s" if isinstance(seconds, float) else ""
+            say(f"{case} done{took} ({number} of {len(cases)})")
+    return ({case: results[case] for case in cases if case in results},
+            {case: failures[case] for case in cases if case in failures})
+
+
+def table_bands():
+    return [band_name((low, high)) for low, high, _ in MASK] + [gnss_name(band) for band in GNSS]
+
+
+def number(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    return float(value)
+
+
+def case_margins(case, result):
+    """Margin and frequency of one case, by band and data pattern."""
+    if not isinstance(result, dict):
+        raise SpectrumError(f"{case}: the result is {type(result).__name__}, not a table of margins")
+    found = {}
+    for data in model.PATTERNS:
+        entry = result.get(data)
+        if not isinstance(entry, dict):
+            raise SpectrumError(f"{case}: no result with data {data}")
+        try:
+            for item in entry["bands"]:
+                found[(band_name(item["band"]), data)] = (number(item["margin"]), number(item["freq"]))
+            for item in entry["gnss"]:
+                found[(gnss_name(item["band"]), data)] = (number(item["margin"]), number(item["freq"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpectrumError(f"{case}: garbled result with data {data} ({error})") from None
+
+    missing = [f"{band} with data {data}" for band in table_bands() for data in model.PATTERNS
+               if (band, data) not in found]
+    if missing:
+        raise SpectrumError(f"{case}: no margin in {', '.join(missing)}")
+    return found
+
+
+def worst_cases(cases, results):
+    """The case with the smallest margin in each band for each data pattern."""
+    if not cases:
+        raise SpectrumError("no case to compare")
+    missing = [case for case in cases if case not in results]
+    if missing:
+        raise SpectrumError(f"no result for {', '.join(missing)}")
+    found = {case: case_margins(case, results[case]) for case in cases}
+
+    rows = []
+    for band in table_bands():
+        for data in model.PATTERNS:
+            case = min(cases, key=lambda case: found[case][(band, data)][0])
+            margin, freq = found[case][(band, data)]
+            rows.append({"band": band, "data": data, "case": case, "margin": margin, "freq": freq})
+    return rows
+
+
+def print_worst(rows, count):
+    say(f"worst case of {count} in each band")
+    say(f"  {'band':<26}{'data':<8}{'case':<22}{'margin (dB)':>11}  {'at (MHz)':>10}")
+    for row in rows:
+        say(f"  {row['band']:<26}{row['data']:<8}{row['case']:<22}{row['margin']:11.2f}  {row['freq'] / 1e6:10.3f}")
+    worst = min(rows, key=lambda row: row["margin"])
+    say(f"smallest margin of all {worst['margin']:.2f} dB in {worst['band']} with data {worst['data']} "
+        f"at {worst['case']}, {worst['freq'] / 1e6:.3f} MHz")
+
+
+def plot_cases(margins, count=PLOT_CASES):
+    """The cases with the smallest mask margin with data low, smallest first."""
+    return sorted(margins, key=margins.get)[:count]
+
+
+def plot(curves, label, count, total, path=DOC / "spectrum.png"):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -386,13 +569,13 @@ def plot(results, label, count, path=DOC / "spectrum.png"):
     # draw the highest bin of every group
     # Bins alternate between one and two lines (and none above 1 MHz), which hides the
     # curves at this size, so each group of bins is drawn as its highest bin.
-    figure, axis = plt.subplots(figsize=(7, 3.6))
-    for corner, result in results.items():
+    figure, axis = plt.subplots(figsize=(7, 3.9))
+    for case, result in curves.items():
         groups = len(result["level"]) // PLOT_GROUP
         level = result["level"][:groups * PLOT_GROUP].reshape(groups, PLOT_GROUP).max(axis=1)
         centre = result["edges"][:groups * PLOT_GROUP].reshape(groups, PLOT_GROUP).mean(axis=1) + BIN / 2
         axis.plot(centre / 1e9, level, linewidth=1,
-                  label=f"{corner}, margin {result['worst']['margin']:.1f} dB")
+                  label=f"{case}, margin {result['worst']['margin']:.1f} dB")
 
     # draw the mask
     steps = [(LOW, MASK[0][2])]
@@ -401,42 +584,52 @@ def plot(results, label, count, path=DOC / "spectrum.png"):
     axis.plot([f / 1e9 for f, _ in steps], [level for _, level in steps], color="black",
               linewidth=1.2, label="FCC indoor mask")
 
+    shown = (f"all {total} cases" if len(curves) == total
+             else f"the {len(curves)} of {total} cases with the smallest mask margin")
     axis.set_xlim(0, HIGH / 1e9)
     axis.set_ylim(-120, -30)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("average PSD (dBm/MHz)")
-    axis.set_title(f"{count} pulses, highest 1 MHz bin in each {PLOT_GROUP} MHz, 50 ohm load as 0 dBi\n{label}",
-                   fontsize=9)
+    axis.set_title(f"{count} pulses with data low, {shown}\n"
+                   f"highest 1 MHz bin in each {PLOT_GROUP} MHz, 50 ohm load as 0 dBi\n{label}", fontsize=9)
     axis.legend(fontsize=7, loc="lower center", ncol=2)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
-    say(f"{path.relative_to(ROOT)} written")
+    say(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} written with {shown}")
 
 
-def save_summary(results, label, count, path=BUILD / "summary.json"):
+def save_summary(results, rows, label, count, path=None):
     """What the plot needs besides each case's psd.txt, so that it can be redrawn from this run."""
     summary = {"label": label, "pulses": count,
-               "cases": {case: {"margin": result["worst"]["margin"]} for case, result in results.items()}}
-    path.write_text(json.dumps(summary, indent=1) + "\n")
+               "cases": {case: {"margin": result["low"]["worst"]["margin"]} for case, result in results.items()},
+               "worst": rows}
+    (path or BUILD / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
-def redraw(path=BUILD / "summary.json"):
+def redraw(path=None, figure=DOC / "spectrum.png"):
     """Draw doc/spectrum.png again from the last `make spectrum` run."""
+    path = path or BUILD / "summary.json"
     if not path.exists():
         raise SpectrumError(f"{path} is missing; run 'make spectrum' first")
     summary = json.loads(path.read_text())
-    results = {}
-    for case, entry in summary["cases"].items():
-        table = np.loadtxt(BUILD / case.replace(":", "_") / "psd.txt", ndmin=2)
-        results[case] = {"edges": table[:, 0] * 1e6, "level": table[:, 1], "worst": entry}
-    plot(results, summary["label"], summary["pulses"])
+    margins = {case: entry["margin"] for case, entry in summary["cases"].items()}
+    curves = {}
+    for case in plot_cases(margins):
+        if not (case_folder(case) / "psd.txt").exists():
+            raise SpectrumError(f"{case_folder(case) / 'psd.txt'} is missing; run 'make spectrum' again")
+        table = np.loadtxt(case_folder(case) / "psd.txt", ndmin=2)
+        curves[case] = {"edges": table[:, 0] * 1e6, "level": table[:, 1], "worst": summary["cases"][case]}
+    plot(curves, summary["label"], summary["pulses"], len(margins), figure)
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m catapulse.spectrum")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("cases", nargs="*", metavar="CASE",
+                        help="CORNER or CORNER:VDD:TEMP (default: every corner at its supply and temperature limits)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cases run at once")
     parser.add_argument("--pulses", type=int, default=PULSES)
     parser.add_argument("--fit-only", action="store_true", help="stop after the pulse fits")
     parser.add_argument("--reuse", action="store_true", help="take the bench runs already in build/spectrum")
@@ -445,44 +638,57 @@ def main(argv=None):
     if args.pulses < 1000 and not args.fit_only:
         print("spectrum: at least 1000 pulses are needed", file=sys.stderr)
         return 2
+    if args.jobs < 1:
+        print("spectrum: --jobs must be at least 1", file=sys.stderr)
+        return 2
 
-    results = {}
-    patterns = {}
     try:
-        label = run_label(args.reuse)
-        say(label)
-        for corner in args.corners:
-            fit = fit_corner(corner, bench=not args.reuse)
-            print_fit(corner, fit)
-            if args.fit_only:
-                continue
-            tables = model_corner(corner, fit, args.pulses, bench=not args.reuse)
-            results[corner] = analyse(corner, tables["low"], fit)
-            period = frame_period(tables["low"])
-            for data in model.PATTERNS[1:]:
-                patterns[(corner, data)] = analyse(corner, tables[data], fit, data, period)
-    except (SpectrumError, FitError, post.PostError, pulse.PulseError, train.TrainError, OSError) as error:
+        cases = args.cases or default_cases()
+        check_cases(cases)
+        label = run_label("python3 -m catapulse.spectrum " + " ".join(argv) if argv else "make spectrum")
+    except (SpectrumError, OSError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
+    say(label)
+    say(f"{len(cases)} cases, {min(args.jobs, len(cases))} at a time: {', '.join(cases)}")
 
+    # run the cases side by side
+    task = functools.partial(run_case, pulses=args.pulses, bench=not args.reuse, fit_only=args.fit_only)
+    results, failures = run_cases(cases, task, args.jobs)
+    if failures:
+        for case, error in failures.items():
+            print(f"spectrum: {case} failed: {error}", file=sys.stderr)
+        print(f"spectrum: {len(failures)} of {len(cases)} cases failed, so no summary or plot was written",
+              file=sys.stderr)
+        return 1
     if args.fit_only:
         say("fits only, no spectrum was computed")
         return 0
-    save_summary(results, label, args.pulses)
-    if not args.no_plot:
-        plot(results, label, args.pulses)
-    for corner, result in results.items():
-        say(f"{corner}: smallest margin {result['worst']['margin']:.2f} dB with data low, "
-            + ", ".join(f"{patterns[(corner, data)]['worst']['margin']:.2f} dB with data {data}"
-                        for data in model.PATTERNS[1:]))
-    cases = list(results.items()) + [(f"{corner}, data {data}", result)
-                                     for (corner, data), result in patterns.items()]
-    missed = [case for case, result in cases
-              if result["worst"]["margin"] < 0 or min(entry["margin"] for entry in result["gnss"]) < 0]
-    if missed:
-        say(f"the mask is missed at {', '.join(missed)}")
+
+    # find the worst case of every band
+    try:
+        rows = worst_cases(cases, results)
+    except SpectrumError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    say(f"the mask is met at {', '.join(results)}")
+    save_summary(results, rows, label, args.pulses)
+    if not args.no_plot:
+        chosen = plot_cases({case: result["low"]["worst"]["margin"] for case, result in results.items()})
+        plot({case: results[case]["low"] for case in chosen}, label, args.pulses, len(cases))
+
+    # report every case, then the worst of them
+    for case, result in results.items():
+        say(f"{case}: smallest margin {result['low']['worst']['margin']:.2f} dB with data low, "
+            + ", ".join(f"{result[data]['worst']['margin']:.2f} dB with data {data}"
+                        for data in model.PATTERNS[1:]))
+    print_worst(rows, len(cases))
+    missed = [case if data == "low" else f"{case}, data {data}"
+              for case, result in results.items() for data in model.PATTERNS
+              if result[data]["worst"]["margin"] < 0 or min(entry["margin"] for entry in result[data]["gnss"]) < 0]
+    if missed:
+        say(f"the mask or a GNSS limit is missed at {', '.join(missed)}")
+        return 1
+    say(f"the mask and the GNSS limits are met at all {len(cases)} cases")
     return 0
 
 

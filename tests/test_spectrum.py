@@ -1,5 +1,6 @@
 """Long-train spectrum on trains of known power and lines."""
 
+import json
 import math
 
 import numpy as np
@@ -202,11 +203,18 @@ def test_analyse_train_file(tmp_path, monkeypatch, capsys):
     assert result["worst"]["margin"] > 0
 
 
-def test_missing_runs_fail(tmp_path, monkeypatch):
+def test_missing_runs_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spectrum, "BUILD", tmp_path)
-    assert spectrum.main(["--reuse", "--fit-only", "tt"]) == 1
+    assert spectrum.main(["--reuse", "--fit-only", "tt", "fast_hot:1.32:-40", "-j", "2"]) == 1
+    printed = capsys.readouterr().err
+    assert "tt failed: no run of tt" in printed
+    assert "fast_hot:1.32:-40 failed: no run of fast_hot" in printed
+    assert "2 of 2 cases failed" in printed
+    assert not (tmp_path / "summary.json").exists()
     assert spectrum.main(["--reuse", "no_such_corner"]) == 1
+    assert spectrum.main(["--reuse", "tt", "tt:1.2:27", "tt"]) == 1
     assert spectrum.main(["--pulses", "10", "tt"]) == 2
+    assert spectrum.main(["--jobs", "0", "tt"]) == 2
 
 
 def test_gnss_line_matches_psd_power():
@@ -234,3 +242,168 @@ def test_case_conditions():
         spectrum.corner_conditions("slow_cold:1.32")
     with pytest.raises(spectrum.SpectrumError):
         spectrum.corner_conditions("no_such_corner")
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.corner_conditions("no_such_corner:1.32:85")
+
+
+def test_default_cases_from_limits():
+    cases = spectrum.default_cases()
+    print(f"default cases: {len(cases)}, {cases[0]} to {cases[-1]}")
+    corners = ("tt", "slow_cold", "fast_hot", "slow_mixed", "fast_mixed")
+    assert len(cases) == 20
+    assert set(cases) == {f"{corner}:{vdd}:{temp}" for corner in corners
+                          for vdd in ("1.08", "1.32") for temp in ("-40", "85")}
+    assert cases[:4] == ["tt:1.08:-40", "tt:1.08:85", "tt:1.32:-40", "tt:1.32:85"]
+    assert spectrum.corner_conditions(cases[-1]) == (1.32, 85.0)
+    spectrum.check_cases(cases)
+
+
+def test_default_cases_follow_the_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(
+        '[[corner]]\nname = "a"\nvdd = 1.2\ntemp = 27\n\n[[corner]]\nname = "b"\nvdd = 1.2\ntemp = 27\n\n'
+        '[[spec]]\nname = "peak"\nfigure = "pulse.peak_mv"\nat = {vdd = [1.3, 1.1], temp = 0}\n\n'
+        '[[spec]]\nname = "rate"\nfigure = "osc.rate_mhz"\nat = {vdd = [0.9], temp = [125]}\n')
+    assert spectrum.default_cases(limits) == ["a:1.1:0", "a:1.3:0", "b:1.1:0", "b:1.3:0"]
+
+    # no pulse row, no corners, or a file that does not parse
+    limits.write_text('[[corner]]\nname = "a"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(spectrum.SpectrumError, match="no pulse row"):
+        spectrum.default_cases(limits)
+    limits.write_text('[[spec]]\nname = "peak"\nfigure = "pulse.peak_mv"\nat = {vdd = [1.1], temp = [0]}\n')
+    with pytest.raises(spectrum.SpectrumError, match="no corners"):
+        spectrum.default_cases(limits)
+    limits.write_text('[[corner]\nname = "a"\n')
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.default_cases(limits)
+
+
+def test_cases_checked_before_running():
+    with pytest.raises(spectrum.SpectrumError, match="share a run folder"):
+        spectrum.check_cases(["tt", "fast_hot:1.32:85", "fast_hot:1.32:85"])
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.check_cases(["tt", "slow_cold:1.32"])
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.check_cases([])
+
+
+def case_result(margin=20.0, gnss=3.0):
+    """A case's result with the given smallest margins, the same for both data patterns."""
+    bands = [{"band": (low, high), "limit": limit, "margin": margin + 10 * number,
+              "freq": min(high, 12e9) - 0.5e6} for number, (low, high, limit) in enumerate(spectrum.MASK)]
+    lines = [{"band": band, "freq": band[1] - 1e6, "level": spectrum.GNSS_LIMIT - gnss - number,
+              "margin": gnss + number} for number, band in enumerate(spectrum.GNSS)]
+    entry = {"bands": bands, "worst": bands[0], "gnss": lines}
+    return {data: {key: (list(value) if isinstance(value, list) else value) for key, value in entry.items()}
+            for data in model.PATTERNS}
+
+
+def worst_row(rows, band, data="low"):
+    return next(row for row in rows if row["band"] == band and row["data"] == data)
+
+
+@pytest.mark.parametrize("order", [("tt:1.08:85", "fast_hot:1.32:-40"), ("fast_hot:1.32:-40", "tt:1.08:85")])
+def test_worst_case_either_order(order):
+    first, second = order
+    low_band = spectrum.band_name(spectrum.MASK[0][:2])
+    top_line = spectrum.gnss_name(spectrum.GNSS[1])
+
+    # the second case is worse in the mask, the first at the GNSS lines
+    results = {first: case_result(margin=12.5, gnss=0.4), second: case_result(margin=9.25, gnss=1.5)}
+    rows = spectrum.worst_cases(list(order), results)
+    assert len(rows) == (len(spectrum.MASK) + len(spectrum.GNSS)) * len(model.PATTERNS)
+    for data in model.PATTERNS:
+        assert worst_row(rows, low_band, data)["case"] == second
+        assert worst_row(rows, low_band, data)["margin"] == pytest.approx(9.25)
+        assert worst_row(rows, low_band, data)["freq"] == pytest.approx(1609.5e6)
+        assert worst_row(rows, top_line, data)["case"] == first
+        assert worst_row(rows, top_line, data)["margin"] == pytest.approx(1.4)
+
+    # one pattern alone can set the worst case
+    results[first]["random"]["bands"][3] = {**results[first]["random"]["bands"][3], "margin": 1.0}
+    rows = spectrum.worst_cases(list(order), results)
+    wide_band = spectrum.band_name(spectrum.MASK[3][:2])
+    assert worst_row(rows, wide_band, "random")["case"] == first
+    assert worst_row(rows, wide_band, "low")["case"] == second
+    worst = min(rows, key=lambda row: row["margin"])
+    assert (worst["case"], worst["band"], worst["margin"]) == (first, spectrum.gnss_name(spectrum.GNSS[0]), 0.4)
+
+
+def test_worst_case_printed(capsys):
+    results = {"tt": case_result(margin=8.0), "slow_mixed": case_result(margin=-1.5, gnss=2.0)}
+    rows = spectrum.worst_cases(["tt", "slow_mixed"], results)
+    spectrum.print_worst(rows, 2)
+    printed = capsys.readouterr().out
+    assert "worst case of 2 in each band" in printed
+    assert "smallest margin of all -1.50 dB in 0.96 to 1.61 GHz with data low at slow_mixed" in printed
+
+
+def drop_band(result):
+    result["low"]["bands"] = result["low"]["bands"][1:]
+
+
+def drop_line(result):
+    result["random"]["gnss"] = result["random"]["gnss"][:1]
+
+
+def set_margin(value):
+    def change(result):
+        result["random"]["bands"][2] = {**result["random"]["bands"][2], "margin": value}
+    return change
+
+
+def drop_freq(result):
+    result["low"]["gnss"][0] = {key: value for key, value in result["low"]["gnss"][0].items() if key != "freq"}
+
+
+@pytest.mark.parametrize("garble", [drop_band, drop_line, set_margin(None), set_margin(float("nan")),
+                                    set_margin("12.0"), set_margin(True), drop_freq,
+                                    lambda result: result.pop("random"),
+                                    lambda result: result["low"].pop("gnss")])
+def test_worst_case_rejects_garbled(garble):
+    results = {"tt": case_result(), "fast_mixed": case_result(margin=15.0)}
+    garble(results["fast_mixed"])
+    with pytest.raises(spectrum.SpectrumError, match="fast_mixed"):
+        spectrum.worst_cases(["tt", "fast_mixed"], results)
+
+
+def test_worst_case_needs_every_case():
+    with pytest.raises(spectrum.SpectrumError, match="no result for slow_cold:1.08:-40"):
+        spectrum.worst_cases(["tt", "slow_cold:1.08:-40"], {"tt": case_result()})
+    with pytest.raises(spectrum.SpectrumError, match="tt"):
+        spectrum.worst_cases(["tt"], {"tt": None})
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.worst_cases([], {})
+
+
+# A failing case leaves the others to finish in the pool
+def test_pool_keeps_going_after_a_failure(capsys):
+    results, failures = spectrum.run_cases(["tt", "no_such_corner", "slow_cold:1.32:85"],
+                                           spectrum.corner_conditions, 2)
+    printed = capsys.readouterr().out
+    assert results == {"tt": (1.2, 27.0), "slow_cold:1.32:85": (1.32, 85.0)}
+    assert list(failures) == ["no_such_corner"]
+    assert "corner no_such_corner is not in" in failures["no_such_corner"]
+    assert "no_such_corner failed" in printed and "tt done" in printed
+
+
+def test_plot_shows_the_worst_cases(tmp_path, monkeypatch):
+    monkeypatch.setattr(spectrum, "BUILD", tmp_path)
+    cases = spectrum.default_cases()
+    margins = {case: 20.0 - number % 7 - 0.1 * number for number, case in enumerate(cases)}
+    chosen = spectrum.plot_cases(margins)
+    assert chosen == sorted(cases, key=margins.get)[:spectrum.PLOT_CASES]
+    assert spectrum.plot_cases({"tt": 3.0, "fast_hot": 2.0}) == ["fast_hot", "tt"]
+
+    # redraw from a summary of 20 cases
+    edges = np.arange(960, 12000) * 1e6
+    for case, margin in margins.items():
+        spectrum.case_folder(case).mkdir()
+        np.savetxt(spectrum.case_folder(case) / "psd.txt",
+                   np.column_stack((edges / 1e6, np.full(edges.shape, -80.0 - margin))), fmt="%.6f")
+    (tmp_path / "summary.json").write_text(json.dumps(
+        {"label": "test", "pulses": 1000, "cases": {case: {"margin": margin} for case, margin in margins.items()}}))
+    spectrum.redraw(figure=tmp_path / "spectrum.png")
+    assert (tmp_path / "spectrum.png").stat().st_size > 0
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.redraw(tmp_path / "absent.json", figure=tmp_path / "absent.png")
