@@ -51,10 +51,23 @@ test: logic pytest signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each into build/signoff-NAME.log
+# pulse_core (DRC, LVS, extraction and one bench) gets a quarter of the cores and catapulse the rest.
 signoff: $(DEPS) layout
-	@status=0; for config in $(CONFIGS); do \
+	@cores=$$(nproc); share=$$((cores / 4)); [ $$share -ge 1 ] || share=1; \
+	large=$$((cores - share * ($(words $(CONFIGS)) - 1))); [ $$large -ge 1 ] || large=1; \
+	pids=""; trap 'kill $$pids 2>/dev/null' INT TERM; \
+	for config in $(sort $(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$name = catapulse ]; then jobs=$$large; else jobs=$$share; fi; \
+	  echo "make: signoff run $$config -j $$jobs, log in build/signoff-$$name.log"; \
+	  signoff run $$config -j $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(sort $(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
 	  echo "make: signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/signoff-$$name.log; \
 	done; \
 	echo "make: unmet items and parts not built yet (signoff/pending):"; \
 	cat signoff/pending; \

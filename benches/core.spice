@@ -44,5 +44,8 @@ meas tran load_max max v(load) from=0.6u to=0.61u
 meas tran load_min min v(load) from=0.6u to=0.61u
 let peak_mv = 1000*max(abs(load_max), abs(load_min))
 print peak_mv
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

@@ -49,5 +49,8 @@ if $matched
 else
   echo "error: opened loop is off the operating point"
 end
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

@@ -39,5 +39,8 @@ meas tran vl_v min v(xosc.ct) from=t2 to=t4
 echo "rate_mhz = $&rate_mhz"
 echo "vh_v = $&vh_v"
 echo "vl_v = $&vl_v"
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

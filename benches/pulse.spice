@@ -70,5 +70,8 @@ meas tran mirror_headroom_v find headroom at=0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_run.txt v(load) v(clk)
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

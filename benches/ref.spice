@@ -93,5 +93,8 @@ else
   echo "iref_na = $&iref_na"
   echo "ipd_na = $ipd"
 end
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

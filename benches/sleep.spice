@@ -92,5 +92,8 @@ foreach value $clamp_values
   let clamp_vce_v = max(clamp_vce_v, $value)
 end
 echo "clamp_vce_v = $&clamp_vce_v"
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

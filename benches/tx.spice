@@ -28,5 +28,8 @@ let clk = v(xtx.clk)
 set wr_singlescale
 set wr_vecnames
 wrdata tx_run.txt v(load) clk v(pd) v(src) i(vsupply)
+
+* report the run's time for the bench cost table
+rusage totalcputime
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from catapulse import model
+from catapulse import model, spice
 from catapulse.fit import FitError, fit_pulse, model_pulse
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -278,6 +278,7 @@ def bench():
     print(f"idd_osc_ua = {1e6 * rate_run['i_osc']:.6g}")
     print(f"idd_chain_ua = {1e6 * rate_run['i_chain']:.6g}")
     print(f"idd_core_ua = {1e6 * params['i_core']:.6g}")
+    spice.report_cpu()
     return 0
 
 

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from catapulse import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "logic"
 WORK = ROOT / "build" / "flow"
@@ -210,6 +212,7 @@ def bench():
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"area_um2 = {timing['area_um2']:.2f}")
     print(f"cells = {int(timing['cells'])}")
+    spice.report_cpu()
     return 0
 
 

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from catapulse import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "logic"
 MODEL = ROOT / "model" / "catapulse_model.sv"
@@ -99,6 +101,7 @@ def bench():
     figures = {figure: run_bench(name, sources, figure, folder) for name, sources, figure in BENCHES}
     for figure, value in figures.items():
         print(f"{figure} = {value}")
+    spice.report_cpu()
     return figures
 
 

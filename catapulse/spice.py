@@ -1,6 +1,7 @@
 """Running ngspice on the kit outside sign-off."""
 
 import os
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -67,3 +68,11 @@ def tagged(log, tag):
         if words and words[0] == tag:
             rows.append([float(x) for x in words[1:]])
     return np.array(rows)
+
+
+def report_cpu():
+    """Print the CPU time of this process and its children, for the bench cost table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"Total CPU time (seconds) = {seconds:.2f}")

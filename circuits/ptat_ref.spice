@@ -17,42 +17,47 @@ XMP3 vbn vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit: feeds the vbn diode wit
 * delta-Vbe is Vt ln 16. Each instance draws its emitter area with a 10 % sigma whatever its Nx,
 * so only separate instances average it: 4 and 32 leave 1.9 % of delta-Vbe, against 4.6 % with
 * a single Q1.
-XQ1A base base vss vss npn13G2 Nx=1 $ 200 nA each, Vbe 0.62 V at tt, 0.72 V at -40 C
-XQ1B base base vss vss npn13G2 Nx=1 $ as XQ1A
-XQ1C base base vss vss npn13G2 Nx=1 $ as XQ1A
-XQ1D base base vss vss npn13G2 Nx=1 $ as XQ1A
-XQ2A1 diode base emitter vss npn13G2 Nx=1 $ 12.5 nA each, one sixteenth of the Q1 density
-XQ2A2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2A8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2B8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2C8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D1 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D2 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D3 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D4 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D5 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D6 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D7 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
-XQ2D8 diode base emitter vss npn13G2 Nx=1 $ as XQ2A1
+* Every HBT here runs with selft=0, the kit's switch for self-heating. At 200 nA or less a
+* device warms by under 2 mK (rth is 3.26 kK/W times (4/Nx)^0.9), so the reference current and
+* its start-up time do not change. The 36 thermal nodes stay in the netlist at zero rise, and the
+* ref bench needs about a quarter less CPU time. The impulse stage and its replica in pulse_core
+* carry milliamps and keep self-heating.
+XQ1A base base vss vss npn13G2 Nx=1 selft=0 $ 200 nA each, Vbe 0.62 V at tt, 0.72 V at -40 C
+XQ1B base base vss vss npn13G2 Nx=1 selft=0 $ as XQ1A
+XQ1C base base vss vss npn13G2 Nx=1 selft=0 $ as XQ1A
+XQ1D base base vss vss npn13G2 Nx=1 selft=0 $ as XQ1A
+XQ2A1 diode base emitter vss npn13G2 Nx=1 selft=0 $ 12.5 nA each, one sixteenth of the Q1 density
+XQ2A2 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A3 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A4 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A5 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A6 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A7 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2A8 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B1 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B2 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B3 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B4 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B5 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B6 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B7 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2B8 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C1 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C2 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C3 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C4 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C5 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C6 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C7 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2C8 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D1 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D2 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D3 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D4 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D5 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D6 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D7 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
+XQ2D8 diode base emitter vss npn13G2 Nx=1 selft=0 $ as XQ2A1
 
 * Degenerate the Q2 emitters
 XR1 emitter middle vss rppd w=0.5u l=202u b=0 $ half of Vt ln 16 / 340 nA, about 105 kohm; rppd for a +-10 % spread

@@ -1,6 +1,7 @@
 """ppm_logic benches and their log parser."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -66,7 +67,9 @@ def test_fatal_run_fails(tmp_path):
 def test_benches_pass(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["bench"]) == 0
-    assert capsys.readouterr().out == "failures = 0\nunknown_after_reset = 0\n"
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["failures = 0", "unknown_after_reset = 0"]
+    assert len(lines) == 3 and re.fullmatch(r"Total CPU time \(seconds\) = \d+\.\d\d", lines[2])
     assert (tmp_path / "icarus" / "ppm_bench.log").is_file()
 
 

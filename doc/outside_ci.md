@@ -98,3 +98,18 @@ The damped sinusoid rises at once, so in the run at commit b71980a it reads the 
 The model bench fits its own core run, which is driven from an edge_chain copy. In the run at commit b71980a its pulse_peak is 1.7 to 4.1 % under that of the pulse bench, and its pulse_f0 and pulse_tau agree within 1.8 %. Its pulse_delay differs by 1 to 46 ps, which moves every pulse alike and leaves the average spectrum unchanged. The spectrum uses the pulse bench's figures, and the script prints both sets.
 
 The target does not check the peak limit of the same rule (0 dBm in 50 MHz). It is not simulated here.
+
+## Bench cost
+
+The CPU time of each bench is read from the run folders that `signoff run` leaves. After a sign-off run, you print the table with
+
+    python3 -m catapulse.cost build/signoff/catapulse build/signoff/pulse_core
+
+Every deck must end its .control block with `rusage totalcputime`, and a command bench must print a line `Total CPU time (seconds) = N` for itself and its children. This ngspice is built with OpenMP, so it reports the wall time since its start, which is the CPU time of a one-thread run that has a core of its own. Only the time of a deck or a bench command is counted, so post scripts, DRC, LVS and extraction are left out.
+
+A run is one bench at one corner, at one of its supply and temperature limits or for one mismatch sample. The time per run at a corner is the mean over that corner's runs, and the slowest corner is the one with the highest mean. A fault's reruns get rows of their own. When the time of any run cannot be read, the command names the run and the reason, and it prints no table.
+
+The figures are those of one CI run, the final one.
+
+| configuration | bench | runs | CPU s per run at tt | slowest corner | CPU s per run there | total CPU s |
+|---|---|---|---|---|---|---|
