@@ -7,7 +7,15 @@ XMN1 n1 edge vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 $ one third of XMP1
 XMP2 n2 n1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 $ taper 3
 XMN2 n2 n1 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=3 $ taper 3; its fall sets the drive rise
 XMP3 drive n2 vreg vreg sg13_lv_pmos w=60u l=0.13u ng=24 $ taper 3; source and well on vreg, so neither the swing nor the body effect follows vdd
-XMN3 drive n2 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only the falling edge, which the clamp takes
+XMN3 drive n2 foot vss sg13_lv_nmos w=20u l=0.13u ng=8 $ one third of XMP3; only the falling edge, which the clamp takes
+
+* lift drive to vreg in power-down
+* The footer opens the last stage's pull-down and a weak PMOS lifts drive to vreg, so the 60 um
+* XMP3 no longer stands off across the supply. drive rises over about 0.3 us, after XMND1 has
+* emptied the pre-bias in about 20 ns, so the rise sends no spike. The footer also slows every
+* falling drive edge, which the clamp then takes with less undershoot, the one at enable too.
+XMNF foot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 5 nA off at ff, 85 C
+XMPD drive pdb vreg vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ a few uA; body on the vdd well of the bias row
 
 * set the drive rail level
 * vref is two stacked NMOS diodes fed with five reference units. Their Vt sets the level and
@@ -22,7 +30,8 @@ XMNH mid mid vss vss sg13_lv_nmos w=1.6u l=25.6u ng=1 $ lower diode, 41 um2; 0.3
 * A PMOS shift down and a PMOS follower back up, as for the pre-bias, so vreg sinks the excess
 * of its 3 uA pull-up within nanoseconds and sits within 10 mV of vref.
 XMPLV gref gref vref vdd sg13_lv_pmos w=2u l=1u ng=1 $ 200 nA, 2 um2 against the follower's offset
-XMNLV gref sink vss vss sg13_lv_nmos w=2u l=4u ng=1 $ unit sink, 8 um2
+XMNLV gref sink lvs vss sg13_lv_nmos w=2u l=4u ng=1 $ unit sink, 8 um2
+XMNLS lvs pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacks the sink's leakage while XMPU holds gref at vdd
 XMPFV vss gref vreg vdd sg13_lv_pmos w=30u l=1u ng=5 $ 3 uA at the density of XMPLV; at 60u/2u its gate held vreg 0.4 V high at the first pulse
 XMPG vreg vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ about 3 uA; l=1u keeps its gate off vbp, which slowed the reference start-up to 0.95 us at 10u/2u
 XCG vreg vss cap_cmim w=52u l=52u $ 4.1 pF; C_d's charge droops it by 0.11 V at each drive edge at tt
@@ -85,7 +94,8 @@ XCBB prebias vss cap_cmim w=40u l=80u $ as XCBA
 * carries a few hundred nA that the follower takes back.
 XMPB boost vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ unit mirror
 XMNBD boost boost rep vss sg13_lv_nmos w=10u l=1u ng=4 $ wide diode, so the booster sits just under rep
-XMNB vdd boost prebias vss sg13_lv_nmos w=9u l=1u ng=3 $ three times the 3u that charged 3 pF, for the 9.6 pF bypass
+XMNB bsw boost prebias vss sg13_lv_nmos w=9u l=1u ng=3 $ three times the 3u that charged 3 pF, for the 9.6 pF bypass
+XMPBS bsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ opens in power-down, so the booster no longer stands off across the supply
 
 * clear the bias in power-down
 XMND1 prebias pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the 9.6 pF bypass in tens of ns and holds XQ1 off

@@ -12,11 +12,14 @@ MOS = {
     "XMN2": ("nmos", 6.75, 0.13, 3),
     "XMP3": ("pmos", 60.0, 0.13, 24),
     "XMN3": ("nmos", 20.0, 0.13, 8),
+    "XMNF": ("nmos", 2.0, 0.13, 1),
+    "XMPD": ("pmos", 0.5, 4.0, 1),
     "XMPT": ("pmos", 5.0, 4.0, 1),
     "XMNG": ("nmos", 1.6, 22.0, 1),
     "XMNH": ("nmos", 1.6, 25.6, 1),
     "XMPLV": ("pmos", 2.0, 1.0, 1),
     "XMNLV": ("nmos", 2.0, 4.0, 1),
+    "XMNLS": ("nmos", 0.5, 0.13, 1),
     "XMPFV": ("pmos", 30.0, 1.0, 5),
     "XMPG": ("pmos", 5.0, 1.0, 1),
     "XMPP": ("pmos", 1.0, 0.13, 1),
@@ -34,6 +37,7 @@ MOS = {
     "XMPB": ("pmos", 1.0, 4.0, 1),
     "XMNBD": ("nmos", 10.0, 1.0, 4),
     "XMNB": ("nmos", 9.0, 1.0, 3),
+    "XMPBS": ("pmos", 2.0, 0.13, 1),
     "XMND1": ("nmos", 2.0, 0.13, 1),
     "XMND2": ("nmos", 0.5, 0.13, 1),
     "XMND3": ("nmos", 0.5, 0.13, 1),
@@ -206,7 +210,10 @@ VSS_EDGE_X = 173.0
 # mirror gates through about 6 fF. vreg and prebias run left under the drive stack, so they
 # stay below it.
 TRACK = {"vreg": 51.3, "pdb": 52.0, "pd": 52.7, "prebias": 53.4, "vref": 54.1, "vbp": 54.8,
-         "rep": 55.5, "gref": 56.2, "sink": 56.9, "shift": 57.6, "boost": 58.3}
+         "rep": 55.5, "gref": 56.2, "sink": 56.9, "shift": 57.6, "boost": 58.3, "bsw": 59.0,
+         "lvs": 59.7}
+# drive reaches XMPD at the left end of the PMOS row, clear of the other tracks
+DRIVE_TRACK = 57.6
 CHAIN_BAR = 52.7
 # XMP3's well is on vreg, so it stands apart from the vdd wells by NW.b1 and NBL.d
 XMP3_GAP = 3.0
@@ -271,13 +278,21 @@ xmp2 = stages[1][1]
 xmp3_x, xmp3, _ = stages[-1]
 box("NWell", 3.0, RAIL_VDD[0] - 0.1, xmp2.right + 0.31, CHAIN_BAR - 0.7)
 box("NWell", xmp3_x - 0.31, RAIL_VDD[0] - 0.1, chain_right + 0.31, CHAIN_BAR - 0.7)
-box("Metal1", 3.9, 56.6, chain_right, STRAP[0])
+# XMN3's sources stay off the strap, since they go to the footer
+box("Metal1", 3.9, 56.6, stages[-1][0] - 1.2, STRAP[0])
 
 # join each output to the next input
 for (x1, pmos, nmos), (x2, _, _) in zip(stages, stages[1:]):
     box("Metal1", pmos.inner.left, CHAIN_BAR, x2 - 0.25, CHAIN_BAR + 0.4)
 box("Metal1", 0.3, CHAIN_BAR, stages[0][0] - 0.25, CHAIN_BAR + 0.4)
 label("Metal1", "edge", 1.0, CHAIN_BAR + 0.2)
+
+print("pulse_core: placing the footer")
+# XMNF stands on XMN3's source bar, its drain strip down onto the bar and its source up to the strap
+xmn3 = stages[-1][2]
+footer_y = xmn3.outer.top + 0.6
+footer = Mos("XMNF", xmn3.outer.left + 0.8, footer_y, False, 0.6)
+box("Metal1", footer.inner.left, footer.inner.bottom, footer.inner.right, STRAP[0])
 
 print("pulse_core: drawing the rails")
 # The rail under XMP3 is cut out and carries vreg to its sources and to its own well's tap
@@ -308,14 +323,15 @@ box("Metal5", 15.0, 65.5, 17.0, 68.0)
 
 print("pulse_core: placing the bias devices")
 # name, outer strips on the rail, diode
-BIAS_P = [("XMPI", True, False), ("XMPP", True, False), ("XMPU", True, False),
+BIAS_P = [("XMPD", False, False), ("XMPI", True, False), ("XMPP", True, False), ("XMPU", True, False),
           ("XMPFV", False, False), ("XMPG", True, False), ("XMPT", True, False),
           ("XMPLV", False, True), ("XMPR1", True, False), ("XMPR2", True, False),
           ("XMPL", False, True), ("XMPF", False, False), ("XMPFS", True, False),
-          ("XMPB", True, False), ("XMPS", True, False)]
+          ("XMPB", True, False), ("XMPS", True, False), ("XMPBS", True, False)]
 BIAS_N = [("XMNI", True, False), ("XMND1", True, False), ("XMNB", False, False),
           ("XMNBD", False, True), ("XMND2", True, False), ("XMNL", True, False),
-          ("XMNS", True, True), ("XMND3", True, False), ("XMNLV", True, False)]
+          ("XMNS", True, True), ("XMND3", True, False), ("XMNLV", False, False),
+          ("XMNLS", True, False)]
 
 
 def row(devices, x, y, mirror, rail_reach, free_reach):
@@ -357,8 +373,9 @@ for x1, x2 in ntaps:
 
 # route the bias nets on the Metal3 tracks
 taps = {
-    "vreg": [(bias_p["XMPP"], "inner"), (bias_p["XMPG"], "inner"), (bias_p["XMPFV"], "inner")],
-    "pd": [(bias_p["XMPI"], "gate")] + [(bias_n[name], "gate")
+    "vreg": [(bias_p["XMPP"], "inner"), (bias_p["XMPG"], "inner"), (bias_p["XMPFV"], "inner"),
+             (bias_p["XMPD"], "outer")],
+    "pd": [(bias_p["XMPI"], "gate"), (bias_p["XMPBS"], "gate")] + [(bias_n[name], "gate")
                                         for name in ("XMNI", "XMND1", "XMND2", "XMND3")],
     "vbp": [(bias_p[name], "gate")
             for name in ("XMPT", "XMPG", "XMPR1", "XMPR2", "XMPFS", "XMPB", "XMPS")],
@@ -372,7 +389,10 @@ taps = {
     "boost": [(bias_p["XMPB"], "inner"), (bias_n["XMNB"], "gate"), (bias_n["XMNBD"], "inner"),
               (bias_n["XMND2"], "inner")],
     "pdb": [(bias_p["XMPI"], "inner"), (bias_p["XMPP"], "gate"), (bias_p["XMPU"], "gate"),
-            (bias_n["XMNI"], "inner")],
+            (bias_p["XMPD"], "gate"), (bias_n["XMNI"], "inner"), (bias_n["XMNLS"], "gate"),
+            (footer, "gate")],
+    "bsw": [(bias_n["XMNB"], "outer"), (bias_p["XMPBS"], "inner")],
+    "lvs": [(bias_n["XMNLV"], "outer"), (bias_n["XMNLS"], "inner")],
     "vref": [(bias_p["XMPT"], "inner"), (bias_p["XMPLV"], "outer")],
     "gref": [(bias_p["XMPLV"], "gate"), (bias_p["XMPU"], "inner"), (bias_p["XMPFV"], "gate"),
              (bias_n["XMNLV"], "inner")],
@@ -396,20 +416,19 @@ for net, terminals in taps.items():
 label("Metal2", "vbp", bias_p["XMPR1"].gate_x, TRACK["vbp"])
 label("Metal2", "pd", bias_n["XMND1"].gate_x, TRACK["pd"])
 
-# Take the follower drains up to the strap and the booster drain down to the rail on Metal4,
-# since Metal2 there would run into the stubs beside them.
+# Take the follower drains up to the strap on Metal4, since Metal2 there would run into the
+# stubs beside them.
 for name in ("XMPF", "XMPFV"):
     follower = bias_p[name]
     stack("Metal1", "Metal4", follower.outer_x - 0.2, centre_y(follower.outer) - 0.2,
           follower.outer_x + 0.2, centre_y(follower.outer) + 0.2)
     box("Metal4", follower.outer_x - 0.2, centre_y(follower.outer), follower.outer_x + 0.2, 62.7)
     stack("Metal2", "Metal4", follower.outer_x - 0.2, 62.3, follower.outer_x + 0.2, 62.7)
-booster = bias_n["XMNB"]
-stack("Metal1", "Metal4", booster.outer_x - 0.2, centre_y(booster.outer) - 0.2,
-      booster.outer_x + 0.2, centre_y(booster.outer) + 0.2)
-box("Metal4", booster.outer_x - 0.2, sum(RAIL_VDD) / 2, booster.outer_x + 0.2, centre_y(booster.outer))
-stack("Metal1", "Metal4", booster.outer_x - 0.2, sum(RAIL_VDD) / 2 - 0.2,
-      booster.outer_x + 0.2, sum(RAIL_VDD) / 2 + 0.2)
+
+# take drive over to XMPD
+xmpd = bias_p["XMPD"]
+stub(xmpd.inner_x, centre_y(xmpd.inner), DRIVE_TRACK)
+box("Metal3", drive_x[0], DRIVE_TRACK - 0.2, xmpd.inner_x + 0.2, DRIVE_TRACK + 0.2)
 
 # take vref down from XMNG to its track
 stack("Metal1", "Metal4", vref_x - 0.2, centre_y(xmng.inner) - 0.2,

@@ -1,0 +1,49 @@
+Catapulse power-down current of each block
+.include ../circuits/catapulse.spice
+.include antenna_lc.spice
+
+* supply, one ammeter per block, enable and board network
+vsupply src 0 {vdd}
+rsupply src vdd 1
+vref_idd vdd vdd_ref 0
+vosc_idd vdd vdd_osc 0
+vchain_idd vdd vdd_chain 0
+vcore_idd vdd vdd_core 0
+vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 2.5u 0 2.501u {vdd})
+rpd pd_source pd 1k
+
+* the macro's blocks, each from its own ammeter
+xref vdd_ref 0 pd vbp vbn ptat_ref
+xosc vdd_osc 0 pd vbp vbn clk relax_osc
+xchain vdd_chain 0 clk edge edge_chain
+xcore vdd_core 0 pd vbp edge out pulse_core
+xboard src out load antenna_lc
+
+* start in power-down with the Schmitt output low and C_t empty
+.ic v(xosc.so)=0 v(xosc.ct)=0
+
+.control
+set num_threads=1
+save i(vsupply) i(vref_idd) i(vosc_idd) i(vchain_idd) i(vcore_idd) v(clk)
+* run about two pulses, then 2.5 us in power-down
+tran 2p 5u 0 0.5n
+
+* check that the run pulsed before power-down
+meas tran clk_rises trig at=0.2u targ v(clk) val=0.6 rise=1
+meas tran total avg i(vsupply) from=4u to=5u
+meas tran ref avg i(vref_idd) from=4u to=5u
+meas tran osc avg i(vosc_idd) from=4u to=5u
+meas tran chain avg i(vchain_idd) from=4u to=5u
+meas tran core avg i(vcore_idd) from=4u to=5u
+let total_na = -total * 1e9
+let ref_na = ref * 1e9
+let osc_na = osc * 1e9
+let chain_na = chain * 1e9
+let core_na = core * 1e9
+echo "total_na = $&total_na"
+echo "ptat_ref_na = $&ref_na"
+echo "relax_osc_na = $&osc_na"
+echo "edge_chain_na = $&chain_na"
+echo "pulse_core_na = $&core_na"
+.endc
+.end
