@@ -34,6 +34,13 @@ def damped_spectrum(freq, f0, tau):
     return omega / ((1 / tau + 2j * np.pi * freq) ** 2 + omega ** 2)
 
 
+def canonical(amplitude, f0):
+    """The same waveform with a positive frequency, since A sin(-x) is -A sin(x)."""
+    if f0 < 0:
+        return -amplitude, -f0
+    return amplitude, f0
+
+
 def first_guess(time, volt):
     """Starting values from the zero crossings and the first two extremes."""
     peak = int(np.argmax(np.abs(volt)))
@@ -79,6 +86,9 @@ def fit_pulse(time, volt):
         if best is None or result.cost < best.cost:
             best = result
     amplitude, f0, tau, t0 = origin + best.x * scale
+
+    # take the mirror solution back to a positive frequency
+    amplitude, f0 = canonical(amplitude, f0)
     if not best.success or not (f0 > 0 and tau > 0 and np.isfinite([amplitude, f0, tau, t0]).all()):
         raise FitError(f"the fit did not converge (f0 {f0:.4g} Hz, tau {tau:.4g} s)")
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from catapulse import model, spectrum
-from catapulse.fit import FitError, damped, damped_peak, damped_spectrum, fit_pulse
+from catapulse.fit import FitError, canonical, damped, damped_peak, damped_spectrum, fit_pulse
 
 AMPLITUDE = -0.23
 F0 = 6.24e9
@@ -48,6 +48,16 @@ def test_fit_recovers_parameters():
     assert fit["tau"] == pytest.approx(TAU, rel=5e-3)
     assert fit["t0"] == pytest.approx(0.5e-9, abs=1e-12)
     assert fit["residual"] < 1e-4
+
+
+# The least-squares fit can land on the mirror solution, a negative frequency with the amplitude's sign kept
+def test_canonical_takes_the_mirror_solution_back():
+    time = np.linspace(0, 2e-9, 2001)
+    amplitude, f0 = canonical(-AMPLITUDE, -F0)
+    assert (amplitude, f0) == (AMPLITUDE, F0)
+    assert np.allclose(damped(time, amplitude, f0, TAU, 0.1e-9), damped(time, -AMPLITUDE, -F0, TAU, 0.1e-9))
+    assert canonical(-AMPLITUDE, F0) == (-AMPLITUDE, F0)
+    assert canonical(AMPLITUDE, F0) == (AMPLITUDE, F0)
 
 
 def test_fit_rejects_a_flat_pulse():
