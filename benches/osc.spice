@@ -14,15 +14,15 @@ Xref vdd 0 pd vbp vbn ptat_ref
 Xosc vdd 0 pd vbp vbn clk relax_osc
 Xchain vdd 0 clk edge edge_chain
 
-* start in power-down with the Schmitt output low and C_t empty
-.ic v(xosc.so)=0 v(xosc.ct)=0
+* start in power-down with the Schmitt output low, C_t empty and the oscillator held
+.ic v(xosc.so)=0 v(xosc.ct)=0 v(xosc.delay)={vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xosc.ct)
 
 * run long enough for four rising clk edges at 0.65 MHz
-tran 2n 6u
+tran 2n 7.5u
 
 * find four rising clk edges
 let half = 0.5*v(vdd)[0]

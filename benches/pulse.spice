@@ -27,7 +27,9 @@ xtank src out load antenna_lc
 
 * start in the discharge half
 * C_t sits at 0.3 vdd, just above V_L, with the Schmitt output high, so the falling clk edge comes first.
+* The oscillator starts released, with its delay node empty.
 .ic v(xosc.ct)={0.3*vdd} v(xosc.so)={vdd} v(xosc.xs.y)=0 v(xosc.sob)=0 v(xosc.sof)={vdd} v(xosc.drv)=0 v(clk)={vdd}
+.ic v(xosc.delay)=0 v(xosc.delay_b)={vdd} v(xosc.hold)=0
 
 .control
 set num_threads=1

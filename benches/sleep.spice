@@ -12,8 +12,8 @@ rpd pd_source pd 1k
 xtx vdd 0 pd out catapulse
 xboard src out load antenna_lc
 
-* start in power-down with the Schmitt output low and C_t empty
-.ic v(xtx.xosc.so)=0 v(xtx.xosc.ct)=0
+* start in power-down with the Schmitt output low, C_t empty and the oscillator held
+.ic v(xtx.xosc.so)=0 v(xtx.xosc.ct)=0 v(xtx.xosc.delay)={vdd}
 
 .control
 set num_threads=1

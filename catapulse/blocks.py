@@ -78,6 +78,8 @@ Vbp vbp 0 {vdd}
 Vbn vbn 0 0
 xosc vdd 0 pd vbp vbn clk relax_osc
 xchain vdd 0 clk edge edge_chain
+.nodeset v(xosc.delay)=0 v(xosc.delay_b)={vdd}
+.ic v(xosc.delay)=0 v(xosc.delay_b)={vdd}
 """
 
 
@@ -180,10 +182,10 @@ Vchain_sense vdd vdd_chain 0
 xref vdd_ref 0 pd vbp vbn ptat_ref
 xosc vdd_osc 0 pd vbp vbn clk relax_osc
 xchain vdd_chain 0 clk edge edge_chain
-.ic v(xosc.so)=0 v(xosc.ct)=0
+.ic v(xosc.so)=0 v(xosc.ct)=0 v(xosc.delay)={{vdd}}
 """
     half = corner.vdd / 2
-    control = [f"tran 2n 6u"]
+    control = [f"tran 2n 7.5u"]
     control += [f"meas tran t{k} when v(clk)={half} rise={k}" for k in (1, 2, 3, 4)]
     control += ["let transistor_rate_mhz = 2e-6/(t4-t2)",
                 "meas tran i_ref avg i(vref_sense) from=t2 to=t4",
