@@ -63,6 +63,10 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 ## Benches
 
+**Power-down took 458 nA at fast_hot, 85 C, 1.32 V, 405 nA of it in pulse_core.** The precharge held vreg at vdd, so XMP3, the last inverter's 60 um PMOS, stood off across the whole supply and leaked 216 nA, and the 9 um booster stood off between vdd and the emptied pre-bias and leaked 121 nA. A footer in series with XMN3, opened by pd, now lets drive rise to vreg, and a PMOS switch opened by pd sits in the booster's drain. The first cut had the footer alone. drive then crept up on XMP3's own leakage, still 88 nA two microseconds into power-down, and the creep coupled another 83 nA through C_d into the pre-bias pull-down. A weak PMOS (0.5/4 um) from vreg now lifts drive in about 0.3 us, after the pre-bias has emptied, so the rise sends no spike. A stack switch under the rail's sink (XMNLV) took another 10 nA. The shares bench (benches/crossings.toml) then gave pulse_core 62.0 nA and the macro 115.7 nA at fast_hot on the extracted core, against 405 and 458 nA before. The first weak PMOS, 0.15/1 um, broke DRC, since the kit's pmos cell draws a 0.15 um finger in another shape than the script's strips expect.
+
+**The first pulse after enable was up to 1.47 times the later ones.** The tx bench's first_ratio on the extracted core spread from 0.98 to 1.47 over the corners and limits (fast_hot, -40 C, 1.32 V the highest), and at 85 C and 1.08 V the first pulse was the weaker one. The oscillator's first edge came 0.45 to 0.65 us after enable, while the reference was still recovering from its start-up kick: vbp sat 9 to 23 mV under its final level, and the rail's two diodes, in strong inversion with about 0.3 V of overdrive each, turned that into 37 to 53 mV of vref. A weaker kick and more MIM on vbp both made it worse (1.38 and 1.51 at fast_hot, -40 C, 1.32 V). A 1 Mohm low-pass on the rail's mirror gate brought that case to 1.02, but at 85 C and 1.08 V the first pulse fell under 100 mV at four corners, so it was not taken. relax_osc now holds its C_t short, its R_t driver and its Schmitt clamps on a local signal that rises with pd and falls once a mirror from vbn has emptied a small MIM, about 0.5 us after the reference runs. With a full reference unit on vbn the reference start-up at slow_cold grew from 0.78 to 0.93 us on the extracted core; half a unit with 84 fF gives 0.87 us, first_ratio 1.007 to 1.132 and the first pulse 0.79 to 1.63 us after enable on the schematic. A third of a unit (0.3/4 um) moved the first edge at slow_cold to about 1.8 us, past the osc bench's 6 us window for four edges in one mismatch sample; the window is now 7.5 us.
+
 **The core bench drove clk with an edge ten times too fast.** It used 40 ps ramps and said they matched the clk node of relax_osc, which in fact rises in 0.44 ns (10 to 90 %) at tt. The bench now uses 0.55 ns ramps through 200 ohm, which give that edge. core_peak did not move (108.05 mV at slow_mixed against 108.06 mV), because the edge_chain stage and the core's three inverters sharpen the edge again.
 
 **The ref bench counted picosecond spikes as an unsettled reference.** On the extracted core at fast_mixed, the probe current showed spikes of up to 6 % at each clk edge of the oscillator, lasting a few tens of ps, while vbp moved 0.25 mV, which changes a unit mirror's current by about 0.6 %. The spikes are the probe's own channel charge, returned as pd and vdd are kicked, and on the schematic they were 2.3 %. The bench's meter now sees the probe current through a 10 ns low-pass (1 kohm and 10 pF), so the figure counts the mirror current and not the probe's charge. Start-up is 0.68 to 0.80 us on the extracted core.
@@ -78,3 +82,12 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 ## Spectrum
 
 **The GNSS line at 1.609 GHz went over its limit after the bias redesign.** `make spectrum` at commit b71980a gave -85.12 dBm in 1 kHz at fast_hot, -40 C, 1.32 V, 0.18 dB over the -85.3 dBm limit, where the run at commit fea3327 had 5.2 dB of margin. The bias redesign that holds the pulse under mismatch raised the pulse at that case from 107.2 to 196.8 mV, and the line power follows the pulse energy near 1.6 GHz. Pseudo-random data does not lower the bound that the script uses, since the even lines of the frame rate stay. Not mended yet; it is listed in signoff/pending.
+
+**The GNSS lines stayed over the limit after the power-down repair.** `make spectrum` at commit b3e4eeb, which runs every corner at its supply and temperature limits, gave the line at 1.609 GHz 0.73 dB over the -85.3 dBm limit at fast_hot, 85 C, 1.32 V, and 0.41 dB and 0.22 dB over at fast_hot, -40 C, 1.32 V and fast_mixed, 85 C, 1.32 V. Every case within 1 dB of the limit is a fast corner at 1.32 V. The line power follows the square of the pulse amplitude near 1.6 GHz and the square of the rate, and fast_hot runs at 1.2 MHz, which alone costs 1.6 dB against 1 MHz. Three changes were tried on the pulse bench, each at slow_mixed, fast_hot and fast_mixed at all four supply and temperature limits.
+- A tank of 0.30 nH in place of 0.35 nH, which raises f0 by about 8 % and moves the pulse's spectrum away from 1.6 GHz, cut the strongest pulse from 245.1 to 230.4 mV on the extracted core, but the weakest fell from 130.9 to 120.2 mV at slow_mixed, -40 C, 1.08 V, which leaves no room for the mismatch row.
+- Four reference units in place of five for the rail lowered every pulse by about 27 %, so the spread did not narrow (104.0 to 186.2 mV on the schematic), and the weakest fell below the 115 mV aim.
+- More degeneration and more drive (R_E of 10 ohm and C_d of 726 fF) took the strongest pulse at fast_hot, 85 C, 1.32 V from 234.6 to 206.0 mV, but the weakest fell from 141.6 to 126.3 mV on the schematic, by the same 1.1 dB, so the spread stayed where it was.
+
+The spread that matters comes from the supply. At slow_mixed, 85 C the pulse rises by 2.6 dB from 1.08 to 1.32 V, and at fast_hot, 85 C by 1.6 dB. The rail carries part of it (vreg rises by 32 to 34 mV, since XMPT has only about 0.13 V of headroom at 1.08 V and the follower's body effect follows vdd), but a fixed 0.955 V rail, as a probe only, still left 1.0 to 1.6 dB, which the drive edges and the pre-bias bring. A pulse that does not follow the supply, or the rate trim that takes fast_hot to 1 MHz, is what would close the gap. Neither is built yet, and the miss stays listed in signoff/pending with its best figure.
+
+**The model bench's fit landed on a negative frequency at tt, 85 C, 1.32 V.** The least-squares fit of the core pulse converged to f0 = -6.198 GHz with the amplitude's sign unchanged, which is the same waveform as the positive frequency with the opposite amplitude, and the bench stopped on it. The fit now takes such a result back to the positive frequency.
