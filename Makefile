@@ -46,16 +46,22 @@ layout:
 logic: $(DEPS)
 	$(PYTHON) -m catapulse.flow netlist
 
-test: logic pytest signoff
+# the Python tests run while the sign-off runs start, and the list of unmet items comes last
+test: $(DEPS) logic layout
+	@$(MAKE) --no-print-directory signoff & pid=$$!; \
+	trap 'kill $$pid 2>/dev/null' INT TERM; \
+	$(PYTHON) -m pytest -q tests; tests=$$?; \
+	wait $$pid; signoff=$$?; \
+	[ $$tests -eq 0 ] && [ $$signoff -eq 0 ]
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, each into build/signoff-NAME.log
-# pulse_core (DRC, LVS, extraction and one bench) gets a quarter of the cores and catapulse the rest.
+# catapulse gets every core and each other configuration one more job, since pulse_core
+# (DRC, LVS, extraction and five core runs) ends within the first half of catapulse's run.
 signoff: $(DEPS) layout
-	@cores=$$(nproc); share=$$((cores / 4)); [ $$share -ge 1 ] || share=1; \
-	large=$$((cores - share * ($(words $(CONFIGS)) - 1))); [ $$large -ge 1 ] || large=1; \
+	@large=$$(nproc); share=1; \
 	pids=""; trap 'kill $$pids 2>/dev/null' INT TERM; \
 	for config in $(sort $(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \

@@ -22,7 +22,9 @@ set num_threads=1
 save v(vdd) v(clk) v(xosc.ct)
 
 * run long enough for four rising clk edges at 0.65 MHz
-tran 2n 7.5u
+* A 5 ns cap on the step, against 2 ns, moved the rate at slow_cold, -40 C, 1.08 V from 0.769336
+* to 0.769676 MHz and V_H and V_L by under 0.1 mV, at 5.8 s of CPU against 8.2 s; 10 ns moved it 0.15 %.
+tran 2n 7.5u 0 5n
 
 * find four rising clk edges
 let half = 0.5*v(vdd)[0]
