@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. A review of the drawn core and the model, by reading and by fixed-seed mismatch runs of single benches on the extracted core, added findings 27 to 32. Findings 27 to 31 led to the rail of stacked NMOS diodes, the averaged HBTs of the reference and the impulse stage, and the mended sleep bench; their figures come from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, on the extracted pulse_core. Finding 32 belongs to the antenna-feed model, which is not built yet and stands in signoff/pending. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. A review of the drawn core and the model, by reading and by fixed-seed mismatch runs of single benches on the extracted core, added findings 27 to 32. Findings 27 to 31 led to the rail of stacked NMOS diodes, the averaged HBTs of the reference and the impulse stage, and the mended sleep bench; their figures come from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, on the extracted pulse_core. Finding 32 belongs to the antenna-feed model, which is not built yet and stands in signoff/pending. A review of the mismatch work and the logic, by reading and by short runs of single benches, added findings 33 to 40. Findings 33 to 36 led to the power-down switches of pulse_core, the delayed release of the oscillator, the spectrum at every supply and temperature limit and the bench cost table; their figures come from `signoff run signoff/catapulse.toml` in the CI run at commit eb49490 on 2026-12-23, unless a row names another run. Findings 37 to 40 belong to the modulation and the drawn macro, which are not built yet and stand in signoff/pending. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,43 @@ The plan was reviewed before design work by reading and hand calculation against
      - moderate
      - Not fixed yet. The antenna-feed model will carry the return, and the datasheet will give the vss inductance budget.
      - signoff/pending (feed)
+   * - 33
+     - Two devices spent the power-down budget. At fast_hot, 85 C, 1.32 V the macro drew 458 nA, 405 nA of it in pulse_core: the last inverter's 60 um PMOS stood off across vreg, which the precharge held at vdd (216 nA), and the 9 um booster stood off between vdd and the emptied pre-bias (121 nA).
+     - serious
+     - A footer opened by pd cuts the last inverter's pull-down, and a weak PMOS lifts drive to vreg, so no wide device stands off across the supply. A PMOS switch opened by pd sits in the booster's drain, and another switch stacks the rail's sink. pulse_core's share fell to 63.0 nA and the macro's to 119.9 nA at fast_hot, within the aims of 130 and 200 nA. The falling drive edge is slower too, so the clamp no longer conducts in any bench.
+     - sleep_current (119.1 nA at fast_hot); the shares bench, `signoff sim benches/crossings.toml shares` at commit eb49490, with an ammeter in each block's vdd (datasheet)
+   * - 34
+     - The first pulse after enable was up to 1.57 times the settled one, because the oscillator's first edge came 0.45 to 0.65 us after enable, while the reference was still recovering from its start-up kick and the diode rail followed its current.
+     - moderate
+     - relax_osc stays held until half a reference unit, mirrored from vbn, has emptied an 84 fF MIM, about 0.5 us after the reference runs. The first pulse then comes 0.79 to 1.63 us after enable, and the extra gate on vbn slows the reference start-up at slow_cold by about 0.1 us.
+     - tx's first_ratio (1.007 to 1.132 over every corner and limit); first_pulse (0.79 to 1.63 us); collector_train (1.531 V at fast_hot); startup (at most 0.874 us, at slow_cold)
+   * - 35
+     - The spectrum ran five hand-picked cases, and the GNSS line at 1.609 GHz missed by 0.18 dB at fast_hot, -40 C, 1.32 V, with another case at 0.06 dB.
+     - serious
+     - `make spectrum` runs all 20 supply and temperature limits of the five corners in parallel and prints the worst case of each band for both data patterns. The GNSS lines still miss, by up to 0.74 dB at fast_hot, 85 C, 1.32 V, after three recorded attempts (a higher tank frequency, a weaker rail, more degeneration), because the pulse rises by 1.0 to 2.6 dB from 1.08 to 1.32 V and fast_hot runs at 1.2 MHz untrimmed. In-band energy is 75.8 % or more.
+     - make spectrum at commit 27f4778 (doc/outside_ci.md); signoff/pending (spectrum_gnss)
+   * - 36
+     - A solver stall set the cost of the transistor benches, and CI time no longer closed.
+     - moderate
+     - The reference's 36 HBTs run with selft=0. In one ref run each way at commit 7ae6b28 the start-up moved by under 1 ns and the CPU time by less than the spread between runs, so it neither costs nor saves. The stall itself came with the one-shots' first cut, which is not in the tree, so it was not run again. Every bench prints its own time for the cost table. The CI run at commit eb49490 took 31.0 minutes, over the 20 that the architecture allows: the power-down hold made each run 14 to 36 % dearer, and the configurations then ran side by side on six and two cores. catapulse now runs on every core beside pulse_core's one job, the tests run beside them, the oscillator bench caps its step at 5 ns, and collector_train reads the limits' runs, which repeat four nominal ones. A looser step cap on tx and sleep and ngspice's default reltol both stalled the HBT models, so they were not taken.
+     - the CPU tables in doc/outside_ci.md; the CI run at commit eb49490 (31.0 minutes)
+   * - 37
+     - Power-down entry can send a pulse in the wrong place once the modulation is in, since the oscillator's pd devices pull clk low before ppm_logic's clear acts.
+     - moderate
+     - Belongs to the modulation, not built yet: one pd receiver with hysteresis for every pd-gated device and the clear, and fire gated by pd. The oscillator's hold signal already rises two gate delays after pd.
+     - signoff/pending (ppm_function, race)
+   * - 38
+     - A supply ramp with pd low leaves ppm_logic's register unknown.
+     - moderate
+     - Belongs to the modulation, not built yet. relax_osc's hold node is returned to vdd and released only by the reference current, so the oscillator already stays held through a ramp until the reference runs; the register's clear is still to come.
+     - signoff/pending (ppm_function)
+   * - 39
+     - The macro's ground path to the impulse stage has no limit, and each ohm in it costs about 7 % of the peak.
+     - serious
+     - Belongs to the drawn macro, not built yet. pulse_core's own emitter path is 0.058 ohm as drawn and printed by `make layout`.
+     - signoff/pending (feed), the macro's layout script when it is drawn
+   * - 40
+     - The bias nets meet the switching nets only in the assembled macro.
+     - serious
+     - Belongs to the drawn macro, not built yet.
+     - the macro's configuration when it is drawn

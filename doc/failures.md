@@ -65,7 +65,16 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **Power-down took 458 nA at fast_hot, 85 C, 1.32 V, 405 nA of it in pulse_core.** The precharge held vreg at vdd, so XMP3, the last inverter's 60 um PMOS, stood off across the whole supply and leaked 216 nA, and the 9 um booster stood off between vdd and the emptied pre-bias and leaked 121 nA. A footer in series with XMN3, opened by pd, now lets drive rise to vreg, and a PMOS switch opened by pd sits in the booster's drain. The first cut had the footer alone. drive then crept up on XMP3's own leakage, still 88 nA two microseconds into power-down, and the creep coupled another 83 nA through C_d into the pre-bias pull-down. A weak PMOS (0.5/4 um) from vreg now lifts drive in about 0.3 us, after the pre-bias has emptied, so the rise sends no spike. A stack switch under the rail's sink (XMNLV) took another 10 nA. The shares bench (benches/crossings.toml) then gave pulse_core 62.0 nA and the macro 115.7 nA at fast_hot on the extracted core, against 405 and 458 nA before. The first weak PMOS, 0.15/1 um, broke DRC, since the kit's pmos cell draws a 0.15 um finger in another shape than the script's strips expect.
 
-**The first pulse after enable was up to 1.47 times the later ones.** The tx bench's first_ratio spread from 0.82 to 1.36 over the corners and limits on the schematic and reached 1.47 at fast_hot, -40 C, 1.32 V on the extracted core, and at 85 C and 1.08 V the first pulse was the weaker one. The oscillator's first edge came 0.45 to 0.65 us after enable, while the reference was still recovering from its start-up kick: vbp sat 9 to 23 mV under its final level, and the rail's two diodes, in strong inversion with about 0.3 V of overdrive each, turned that into 37 to 53 mV of vref. A weaker kick and more MIM on vbp both made it worse (1.38 and 1.51 at fast_hot, -40 C, 1.32 V). A 1 Mohm low-pass on the rail's mirror gate brought that case to 1.02, but at 85 C and 1.08 V the first pulse fell under 100 mV at four corners, so it was not taken. relax_osc now holds its C_t short, its R_t driver and its Schmitt clamps on a local signal that rises with pd and falls once a mirror from vbn has emptied a small MIM, about 0.5 us after the reference runs. With a full reference unit on vbn the reference start-up at slow_cold grew from 0.78 to 0.93 us on the extracted core; half a unit with 84 fF gives 0.87 us, first_ratio 1.007 to 1.132 and the first pulse 0.79 to 1.63 us after enable with the extracted core. A third of a unit (0.3/4 um) moved the first edge at slow_cold to about 1.8 us, past the osc bench's 6 us window for four edges in one mismatch sample; the window is now 7.5 us.
+**The first pulse after enable was up to 1.47 times the later ones.** The tx bench's first_ratio spread from 0.82 to 1.36 over the corners and limits on the schematic and reached 1.47 at fast_hot, -40 C, 1.32 V on the extracted core, and at 85 C and 1.08 V the first pulse was the weaker one. The oscillator's first edge came 0.45 to 0.65 us after enable, while the reference was still recovering from its start-up kick: vbp sat 9 to 23 mV under its final level, and the rail's two diodes, in strong inversion with about 0.3 V of overdrive each, turned that into 37 to 53 mV of vref. A weaker kick and more MIM on vbp both made it worse (1.38 and 1.51 at fast_hot, -40 C, 1.32 V). A 1 Mohm low-pass on the rail's mirror gate brought that case to 1.02, but at 85 C and 1.08 V the first pulse fell under 100 mV at four corners, so it was not taken. relax_osc now holds its C_t short, its R_t driver and its Schmitt clamps on a local signal that rises with pd and falls once a mirror from vbn has emptied a small MIM, about 0.5 us after the reference runs. With a full reference unit on vbn the reference start-up at slow_cold grew to 0.93 us on the extracted core, against 0.78 us before the hold with the schematic core. Half a unit with 84 fF gives 0.87 us on the extracted core, first_ratio 1.007 to 1.132 and the first pulse 0.79 to 1.63 us after enable with the extracted core. A third of a unit (0.3/4 um) moved the first edge at slow_cold to about 1.8 us, past the osc bench's 6 us window for four edges in one mismatch sample; the window is now 7.5 us.
+
+**The peak collector current missed 24 mA at a crossing.** `make crossings` at commit dca9516 gave 25.4 mA at slow_fast_passives (ss with fast passives), 85 C, 1.32 V on the extracted core, over the 24 mA that the npn13G2 model states for Nx = 8; it was 24.8 mA before the power-down repair. Slow transistors raise the diode rail while fast passives lower R_E and raise C_d. Three changes were run on the pulse bench at that crossing and at slow_mixed, on the schematic, where the crossing reads 26.8 mA.
+- Four reference units for the rail in place of five gave 20.0 mA, but the weakest pulse fell to 104.9 mV at slow_mixed, 85 C, 1.08 V.
+- R_E of 10 ohm with C_d of 726 fF gave 23.3 mA, and the weakest pulse fell from 141.6 to 126.3 mV.
+- R_E of 8 ohm alone gave 24.4 mA, and the weakest pulse fell from 141.6 to 130.7 mV.
+
+The weakest pulse under mismatch is 111.4 mV at slow_mixed, -40 C, 1.08 V on the extracted core (mean less three sigma, the CI run at commit eb49490), so each of these would take it to or under its 100 mV limit. The current and the GNSS lines both come from the strongest pulses at 1.32 V, so the miss stays listed in signoff/pending until the pulse stops following the supply.
+
+**CI took 31.0 minutes against the 20 that the architecture allows.** The CI run at commit eb49490 ran the catapulse sign-off on six cores beside pulse_core's two, although pulse_core was done within its first ten minutes, and the power-down hold had made each run 14 to 36 % dearer than at commit 7b697a3 (17.7 minutes). Capping the tx and sleep steps at 1 ns and taking ngspice's default reltol each saved a fifth to a third of a run, but both stopped the HBT models with "timestep too small" at fast_hot or slow_mixed. catapulse now runs on every core beside one pulse_core job, the tests run beside them, the oscillator bench caps its step at 5 ns (the rate moved by 0.04 %), and collector_train reads the limits' tx runs instead of four nominal runs that repeat them. Runs outside CI, Bench cost, gives both CPU tables and the final run's time.
 
 **The core bench drove clk with an edge ten times too fast.** It used 40 ps ramps and said they matched the clk node of relax_osc, which in fact rises in 0.44 ns (10 to 90 %) at tt. The bench now uses 0.55 ns ramps through 200 ohm, which give that edge. core_peak did not move (108.05 mV at slow_mixed against 108.06 mV), because the edge_chain stage and the core's three inverters sharpen the edge again.
 

@@ -110,7 +110,33 @@ Every deck must end its .control block with `rusage totalcputime`, and a command
 
 A run is one bench at one corner, at one of its supply and temperature limits or for one mismatch sample. The time per run at a corner is the mean over that corner's runs, and the slowest corner is the one with the highest mean. A fault's reruns get rows of their own. When the time of any run cannot be read, the command names the run and the reason, and it prints no table.
 
-The figures are those of one CI run, the final one.
+The first table is from the CI run at commit eb49490 on 2026-12-23, on a clean clone with an empty HOME, which took 31.0 minutes from start to end (`/usr/bin/time` around `bash .ci/run`), over the 20 minutes that the architecture allows. Its catapulse sign-off ran on six cores and pulse_core's on two, side by side; the spec group took 1,556 s and the faults 112 s.
 
 | configuration | bench | runs | CPU s per run at tt | slowest corner | CPU s per run there | total CPU s |
 |---|---|---|---|---|---|---|
+| catapulse | flow | 1 | 0.9 | tt | 0.9 | 0.9 |
+| catapulse | logic | 1 | 0.3 | tt | 0.3 | 0.3 |
+| catapulse | loop | 5 | 0.8 | fast_hot | 0.9 | 3.4 |
+| catapulse | model | 5 | 106.7 | slow_cold | 116.9 | 553.9 |
+| catapulse | osc | 110 | 9.2 | fast_hot | 9.6 | 989.4 |
+| catapulse | pulse | 260 | 13.2 | fast_hot | 14.0 | 3241.3 |
+| catapulse | ref | 5 | 60.9 | fast_hot | 67.3 | 294.2 |
+| catapulse | sleep | 5 | 211.1 | slow_cold | 230.5 | 1077.9 |
+| catapulse | tx | 25 | 79.8 | fast_hot | 94.1 | 2179.2 |
+| catapulse | tx (fault even_edge_chain) | 1 | 98.4 | tt | 98.4 | 98.4 |
+| catapulse | logic (fault ppm_bit_on_rise) | 1 | 0.4 | tt | 0.4 | 0.4 |
+| catapulse | osc (fault short_timing_resistor) | 20 | 10.5 | fast_hot | 11.4 | 215.2 |
+| pulse_core | core | 5 | 90.5 | slow_mixed | 91.3 | 447.3 |
+| all | | 444 | | | | 9101.9 |
+
+Four single runs at tt, each on a core of its own, compared commit 7b697a3 (whose CI run took 17.7 minutes) with eb49490: osc 7.1 against 9.7 s (its window grew from 6 to 7.5 us for the oscillator's hold), ref 50.3 against 59.5 s, tx 84.8 against 96.6 s and sleep 173.0 against 201.1 s. A pulse run at tt takes 11.6 s on the extracted core against 8.5 s on the schematic, since the extraction gives every finger of a multi-finger device an instance of its own (90 MOS against 35 in pulse_core). In an instrumented pulse run, model evaluation takes 86 % of the time and the matrix work the rest, and a tx run at tt takes 21,214 time points, 17,000 of them set by its 0.5 ns step cap.
+
+What was tried against the time, each on single runs of commit eb49490:
+- The tx and sleep step caps at 1 ns in place of 0.5 ns. tx at slow_cold, -40 C gave the same figures at both supplies (first_ratio 1.027 against 1.03 and first_pulse 1.628 against 1.629 us at 1.08 V, the others unchanged) at 61 to 70 % of the time, but tx at fast_hot, -40 C, 1.32 V and sleep at fast_hot stopped with "timestep too small" in an HBT (pulse_core's impulse stage and ptat_ref's Q1A). 2 ns stopped tx at slow_cold, -40 C, 1.08 V. Not taken.
+- ngspice's default reltol of 1e-3 in place of the configuration's 1e-4. tx at tt took 21 % less time, but tx stopped at three of fast_hot's four limits and at slow_mixed, and function_tt at slow_mixed read 0. Not taken.
+- The KLU solver. The matrix factoring took half the time, but model evaluation is most of a run, so tx at tt took about as long. Not taken.
+- The oscillator bench's step capped at 5 ns in place of its 2 ns print step. At slow_cold, -40 C, 1.08 V the rate moved from 0.769336 to 0.769676 MHz and V_H and V_L by under 0.1 mV, at 5.8 s against 8.2 s. Taken in commit 7ae6b28.
+- collector_train read tx runs at each corner's own conditions, four of which are the same as limits that the function row already runs. It now reads the limits' runs. Taken in commit 7ae6b28.
+- catapulse's sign-off on every core, pulse_core's on one job beside it, and the Python tests beside both. Taken in commit 7ae6b28.
+
+With self-heating on and off in ptat_ref's 36 HBTs, one ref run each way at commit 7ae6b28 (run beside other simulations) gave start_us 0.86858 and 0.86943 us at tt and 0.874398 us both ways at slow_cold, in 60.2 and 64.7 s at tt and 51.8 and 50.6 s at slow_cold. selft=0 stays, since the devices warm by under 2 mK; it saves no time in this bench. The stall that it was meant for came with the one-shots' first cut, which is not in the tree, so the tx run with one-shots was not repeated.
