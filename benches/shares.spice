@@ -24,12 +24,19 @@ xboard src out load antenna_lc
 
 .control
 set num_threads=1
-save i(vsupply) i(vref_idd) i(vosc_idd) i(vchain_idd) i(vcore_idd) v(clk)
+save i(vsupply) i(vref_idd) i(vosc_idd) i(vchain_idd) i(vcore_idd) v(clk) v(vdd)
+
 * run about two pulses, then 2.5 us in power-down
 tran 2p 5u 0 0.5n
 
-* check that the run pulsed before power-down
-meas tran clk_rises trig at=0.2u targ v(clk) val=0.6 rise=1
+* stop unless clk rose after enable
+meas tran clk_max max v(clk) from=0.2u to=2.5u
+if clk_max lt 0.5 * v(vdd)[0]
+  echo "error: clk did not rise between enable and power-down"
+  quit 1
+end
+
+* read each block's mean current over the last 1 us
 meas tran total avg i(vsupply) from=4u to=5u
 meas tran ref avg i(vref_idd) from=4u to=5u
 meas tran osc avg i(vosc_idd) from=4u to=5u

@@ -17,7 +17,7 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "ppm_logic" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "ppm_logic" / "base"
 STAMP = WORK / "inputs.sha256"
 SPICE = ROOT / "build" / "logic" / "ppm_logic.spice"
-INPUTS = ["ppm_logic.sv", "ppm_logic.sdc", "config.mk", "flow.sh"]
+INPUTS = ["ppm_logic.sv", "ppm_logic.sdc", "config.mk", "cts.tcl", "flow.sh"]
 FINAL = ["6_final.odb", "6_final.v", "6_final.spef"]
 
 PORTS = ["vdd", "vss", "pd", "data", "rose", "fell", "fire"]

@@ -77,7 +77,7 @@ XMN7 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same
 * stays held until the reference runs. The delay starts only once vbn carries the reference current.
 XCD delay vdd cap_cmim w=7.5u l=7.5u $ 84 fF; half a unit takes it down by vdd/2 in about 0.5 us
 XMP8 delay pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ refills the MIM within about 10 ns of pd
-XMN8 delay vbn sink vss sg13_lv_nmos w=0.5u l=4u ng=1 $ half a unit at the unit's length; a full unit's gate on vbn slowed the reference start-up at slow_cold from 0.78 to 0.93 us
+XMN8 delay vbn sink vss sg13_lv_nmos w=0.5u l=4u ng=1 $ half a unit at the unit's length; a full unit's gate on vbn slowed the reference start-up at slow_cold to 0.93 us
 XMN9 sink pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable switch; stacks the off devices in power-down
 
 * square up the slow ramp

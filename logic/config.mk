@@ -15,12 +15,20 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
 
 # Keep the die at 95 um square. The platform's grid needs room for its TopMetal
 # straps, and a smaller core stops at PDN-0185.
 export DIE_AREA = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
+
+# Keep the block to its four cells. Port buffers and the repair steps would only
+# add leakage in power-down, and the routed timing is checked by catapulse.flow.
+export DONT_BUFFER_PORTS = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# fell clocks one register, so it needs no tree
+export PRE_CTS_TCL = $(LOGIC_DIR)/cts.tcl
 
 # fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
