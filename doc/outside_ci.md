@@ -140,3 +140,24 @@ What was tried against the time, each on single runs of commit eb49490:
 - catapulse's sign-off on every core, pulse_core's on one job beside it, and the Python tests beside both. Taken in commit 7ae6b28.
 
 With self-heating on and off in ptat_ref's 36 HBTs, one ref run each way at commit 7ae6b28 (run beside other simulations) gave start_us 0.86858 and 0.86943 us at tt and 0.874398 us both ways at slow_cold, in 60.2 and 64.7 s at tt and 51.8 and 50.6 s at slow_cold. selft=0 stays, since the devices warm by under 2 mK; it saves no time in this bench. The stall that it was meant for came with the one-shots' first cut, which is not in the tree, so the tx run with one-shots was not repeated.
+
+The second table is from the CI run at commit bb6dd89 on 2026-12-23, with the changes of commit 7ae6b28, which took 26.4 minutes. The spec group took 1,377 s, the faults 96 s, and pulse_core's sign-off ended after 17 minutes, its DRC taking 323 s against 117 s before. For its first six minutes a flow run and two short decks of ppm_logic ran on two more cores.
+
+| configuration | bench | runs | CPU s per run at tt | slowest corner | CPU s per run there | total CPU s |
+|---|---|---|---|---|---|---|
+| catapulse | flow | 1 | 0.7 | tt | 0.7 | 0.7 |
+| catapulse | logic | 1 | 0.4 | tt | 0.4 | 0.4 |
+| catapulse | loop | 5 | 0.5 | fast_hot | 0.8 | 2.9 |
+| catapulse | model | 5 | 116.7 | fast_mixed | 135.8 | 634.1 |
+| catapulse | osc | 110 | 6.4 | fast_hot | 7.6 | 732.6 |
+| catapulse | pulse | 260 | 22.2 | fast_mixed | 22.5 | 4599.2 |
+| catapulse | ref | 5 | 64.7 | fast_hot | 76.3 | 318.8 |
+| catapulse | sleep | 5 | 244.2 | slow_cold | 251.7 | 1186.1 |
+| catapulse | tx | 21 | 93.8 | fast_hot | 117.9 | 2180.8 |
+| catapulse | tx (fault even_edge_chain) | 1 | 89.8 | tt | 89.8 | 89.8 |
+| catapulse | logic (fault ppm_bit_on_rise) | 1 | 0.4 | tt | 0.4 | 0.4 |
+| catapulse | osc (fault short_timing_resistor) | 20 | 6.8 | fast_hot | 8.7 | 152.6 |
+| pulse_core | core | 5 | 125.8 | slow_cold | 136.3 | 612.0 |
+| all | | 440 | | | | 10510.3 |
+
+The pulse runs took 22.2 s each against 13.2 s on six cores. Eight runs at once on this machine run each about a fifth slower than six, and the first phase also shared the cores with pulse_core, the tests and the flow, so the wider sign-off gained little beyond the CPU that 7ae6b28 took out. The whole of CI costs about 9,000 CPU seconds at six runs at once, which on this machine is about 25 minutes. A third of it would have to go to meet 20 minutes, and no change that keeps the figures and the solver's tolerances does that, so the time stays listed in signoff/pending as unmet.
