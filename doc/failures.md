@@ -57,6 +57,8 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **The first cut of the one-shots broke the power-down current and the tx bench.** edge_chain was given two one-shots (an RC of 74 kohm of rppd into 122 fF of MIM, restored by three inverters, with w of 5.7 to 10.1 ns over the corners and limits), a three-stage buffer from fire to edge and a frame buffer for 1 pF, and ppm_logic's standard cells went between its halves. In single-corner runs of 2026-12-23 on that working tree, the pulse, osc, model and core figures held, but the sleep bench read 638.7 nA at fast_hot against the 500 nA limit (459 nA before). A deck of edge_chain and ppm_logic alone in power-down at fast_hot, 85 C, 1.32 V put 110 nA in ppm_logic's 13 cells and 71 nA in edge_chain. ppm_logic alone would take the macro over the limit, so smaller inverters cannot mend it, and the logic's supply or its cells have to change. The tx bench at tt, 85 C, 1.32 V also stopped with "timestep too small" in the reference's HBTs as a one-shot ended, and a bench of data changing at the sampling instant needed a 0.5 ns step cap and trtol=1 to avoid the same stall, at about 7 minutes of CPU a corner. The cut was not taken in, and the macro keeps its single-inverter edge_chain until both are mended.
 
+**The second cut meets the power-down budget, but the register stops some runs at a clk edge.** It keeps the first cut's one-shots (w of 5.7 to 10.0 ns over every corner and limit in runs of edge_chain and ppm_logic alone) and its three-stage fire buffer, with ppm_logic's four cells. The PMOS devices that stand off in power-down are 0.25 um long, which at fast_hot, 85 C leaks a sixth as much per um as 0.13 um for about half the drive, and the frame buffer's last PMOS is 6/0.25 um, which gives 1.0 to 3.3 ns edges into the 1 pF pad. In single runs of 2026-12-23 the shares bench at fast_hot gave 170.3 nA for the macro, 20.3 nA of it in edge_chain and 32.9 nA in ppm_logic. The tx bench's operating point failed at slow_mixed and fast_mixed after gmin and source stepping, and a .nodeset of the chain's and the reference's power-down levels now starts it. The osc bench still stopped with "timestep too small" at a clk edge at slow_cold, -40 C, 1.08 V and at fast_hot, -40 C, 1.32 V, and the sleep bench at fast_hot at 3.6 us, each naming the reference's XQ1A or an HBT of the impulse stage. With the reference replaced by ideal sources, the osc run at slow_cold stopped on node vdd, so the reference only reports it. That run kept stopping without the 1 pF decoupling MIM, with 1 ohm on pd and 1 milliohm on vdd, with the nodeset, with self-heating in the reference, with trap in place of gear, with KLU, with itl4 at 100 and with looser abstol, vntol, chgtol, trtol or gmin, which were tried only to find the cause. It ran through without the register, with the register clocked by fell directly, and with 100 Mohm from the register's net9 to vss in a copy of sg13g2_dfrbpq_1, and the same resistor took the sleep bench's first run at fast_hot through the 3.6 us at which it had stopped. net9 lies between the master latch's feedback NMOS pair. While CLK is high with a 0 stored, only an NMOS that passes a high level holds it, so it sits near vdd less a threshold on subthreshold current. With data held low the register holds 0 between the one-shots, so that state lasts nearly the whole period. The runs that went through also cost more: tx took 131 to 178 s of CPU against about 90 s, sleep at slow_cold 387 s against 252 s and osc about four times as long. The cut was not taken in, and the macro keeps its single-inverter edge_chain until the register's clocking or its cell is changed.
+
 ## Layout
 
 **The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
