@@ -191,7 +191,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - A solver stall set the cost of the transistor benches, and CI time no longer closed.
      - moderate
      - The reference's 36 HBTs run with selft=0. In one ref run each way at commit 7ae6b28 the start-up moved by under 1 ns and the CPU time by less than the spread between runs, so it neither costs nor saves. The stall itself came with the one-shots' first cut, which is not in the tree, so it was not run again. Every bench prints its own time for the cost table. The CI run at commit eb49490 took 31.0 minutes, over the 20 that the architecture allows: the power-down hold made each run 14 to 36 % dearer, and the configurations then ran side by side on six and two cores. catapulse now runs on every core beside pulse_core's one job, the tests run beside them, the oscillator bench caps its step at 5 ns, and collector_train reads the limits' runs, which repeat four nominal ones. A looser step cap on tx and sleep and ngspice's default reltol both stalled the HBT models, so they were not taken.
-     - the CPU tables in doc/outside_ci.md; the CI runs at commits eb49490 (31.0 minutes) and bb6dd89 (26.4 minutes); signoff/pending (ci_time)
+     - the CPU tables in doc/outside_ci.md; the CI runs at commits eb49490 (31.0 minutes), bb6dd89 (26.4 minutes) and 0e88dea (23.1 minutes); signoff/pending (ci_time)
    * - 37
      - Power-down entry can send a pulse in the wrong place once the modulation is in, since the oscillator's pd devices pull clk low before ppm_logic's clear acts.
      - moderate

@@ -19,7 +19,7 @@ The macro does not modulate yet. Its pulse-position logic, ppm_logic, is written
 
 ## Results
 
-Every extracted figure below comes from the CI run of `bash .ci/run` on a clean clone at commit eb49490 on 2026-12-23, which took 31.0 minutes. Its `signoff run signoff/catapulse.toml` ended SIGNOFF OPEN: every row built so far is met, and the ppm row, whose bench is not built yet, stands in signoff/pending with the other parts not built. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` in the same CI run, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic --samples 0` at the same commit. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block, each block's share of the power-down current and the external network.
+Every extracted figure below comes from the CI run of `bash .ci/run` on a clean clone at commit 0e88dea on 2026-12-23, which took 23.1 minutes, over the 20 minutes that the architecture allows (see signoff/pending). Its `signoff run signoff/catapulse.toml` ended SIGNOFF OPEN: every row built so far is met, and the ppm row, whose bench is not built yet, stands in signoff/pending with the other parts not built. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` in the same CI run, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic --samples 0` at commit eb49490, whose circuits are those of 0e88dea. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block, each block's share of the power-down current and the external network.
 
 | row | limit | worst | where | from | schematic worst | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Every extracted figure below comes from the CI run of `bash .ci/run` on a clean 
 | collector from enable through the train (own row) | at most 1.6 V | 1.531 V | fast_hot | extracted core | | 0.069 V | met |
 | peak collector current (own row) | at most 24 mA | 22.6 mA | fast_mixed, 85 C, 1.32 V | extracted core | 23.6 mA | 1.4 mA | met |
 | replica mirror headroom (own row) | at least 0.15 V | 0.388 V | slow_cold, -40 C, 1.08 V | extracted core | 0.388 V | 0.238 V | met |
-| repetition rate | 0.65 to 1.4 MHz | 0.769 to 1.197 MHz | slow_cold, -40 C, 1.08 V and fast_hot, 85 C, 1.32 V | schematic | | | met |
-| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.754 to 1.210 MHz | slow_cold and fast_hot | schematic | | | met |
+| repetition rate | 0.65 to 1.4 MHz | 0.770 to 1.199 MHz | slow_cold, -40 C, 1.08 V and fast_hot, 85 C, 1.32 V | schematic | | | met |
+| repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.755 to 1.212 MHz | slow_cold and fast_hot | schematic | | | met |
 | repetition rate within 20 % of 1 MHz, trimmed (stretch) | 0.8 to 1.2 MHz | not built | | | | | not built, gates nothing |
 | clean pulse periods, tt | at least 3 | 6 | tt | extracted core | | | met |
 | clean pulse periods, every supply and temperature limit | at least 3 | 5 | slow_cold, -40 C, 1.08 V | extracted core | | | met |
@@ -49,8 +49,8 @@ Every extracted figure below comes from the CI run of `bash .ci/run` on a clean 
 | failed checks of the logic bench around the model | 0 | 0 | Icarus, 98 frames | RTL | | | met |
 | logic outputs unknown after reset | 0 | 0 | Icarus | RTL | | | met |
 | violations after the stock flow | 0 | 0 | routing, antenna, unrouted nets | ppm_logic routed | | | met |
-| setup slack, 5 % derate | at least 0 ns | 1.369 ns | slow and fast Liberty | ppm_logic routed | | | met |
-| hold slack, 5 % derate | at least 0 ns | 302.0 ns | slow and fast Liberty | ppm_logic routed | | | met |
+| setup slack, 5 % derate | at least 0 ns | 1.683 ns | slow and fast Liberty | ppm_logic routed | | | met |
+| hold slack, 5 % derate | at least 0 ns | 302.3 ns | slow and fast Liberty | ppm_logic routed | | | met |
 | frames at the position of their bit | at least 8 | not built | | | | | not built |
 
 The clamp rows read 0 V because the clamp carries no more than 1 uA in any run: since the power-down repair the last inverter's falling edge is slower, so the negative spike stays within what the base node takes. The rows still hold the clamp's vce at 1.6 V if it conducts. The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 133.4 mV and a sigma of 7.3 mV; at 85 C and 1.08 V the sigma is 4.8 mV and the mean less three sigma 118.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 2.3 mV when cold. At tt the energy per pulse is 16.5 pJ (15.68 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 161.8 mV (-40 C, 1.08 V) to 206.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners, the spectrum and a time-step check, run outside CI, are in doc/outside_ci.md.

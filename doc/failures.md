@@ -76,7 +76,7 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 The weakest pulse under mismatch is 111.4 mV at slow_mixed, -40 C, 1.08 V on the extracted core (mean less three sigma, the CI run at commit eb49490), so each of these would take it to or under its 100 mV limit. The current and the GNSS lines both come from the strongest pulses at 1.32 V, so the miss stays listed in signoff/pending until the pulse stops following the supply.
 
-**CI took 31.0 minutes against the 20 that the architecture allows.** The CI run at commit eb49490 ran the catapulse sign-off on six cores beside pulse_core's two, although pulse_core was done within its first ten minutes, and the power-down hold had made each run 14 to 36 % dearer than at commit 7b697a3 (17.7 minutes). Capping the tx and sleep steps at 1 ns and taking ngspice's default reltol each saved a fifth to a third of a run, but both stopped the HBT models with "timestep too small" at fast_hot or slow_mixed. catapulse now runs on every core beside one pulse_core job, the tests run beside them, the oscillator bench caps its step at 5 ns (the rate moved by 0.04 %), and collector_train reads the limits' tx runs instead of four nominal runs that repeat them. The CI run at commit bb6dd89 then took 26.4 minutes. Runs outside CI, Bench cost, gives both CPU tables. The time stays over 20 minutes and is listed in signoff/pending.
+**CI took 31.0 minutes against the 20 that the architecture allows.** The CI run at commit eb49490 ran the catapulse sign-off on six cores beside pulse_core's two, although pulse_core was done within its first ten minutes, and the power-down hold had made each run 14 to 36 % dearer than at commit 7b697a3 (17.7 minutes). Capping the tx and sleep steps at 1 ns and taking ngspice's default reltol each saved a fifth to a third of a run, but both stopped the HBT models with "timestep too small" at fast_hot or slow_mixed. catapulse now runs on every core beside one pulse_core job, the tests run beside them, the oscillator bench caps its step at 5 ns (the rate moved by 0.04 %), and collector_train reads the limits' tx runs instead of four nominal runs that repeat them. The CI run at commit bb6dd89 then took 26.4 minutes, and the one at commit 0e88dea, with nothing else on the machine, 23.1 minutes. Runs outside CI, Bench cost, gives both CPU tables. The time stays over 20 minutes and is listed in signoff/pending.
 
 **The core bench drove clk with an edge ten times too fast.** It used 40 ps ramps and said they matched the clk node of relax_osc, which in fact rises in 0.44 ns (10 to 90 %) at tt. The bench now uses 0.55 ns ramps through 200 ohm, which give that edge. core_peak did not move (108.05 mV at slow_mixed against 108.06 mV), because the edge_chain stage and the core's three inverters sharpen the edge again.
 

@@ -161,3 +161,22 @@ The second table is from the CI run at commit bb6dd89 on 2026-12-23, with the ch
 | all | | 440 | | | | 10510.3 |
 
 The pulse runs took 22.2 s each against 13.2 s on six cores. Eight runs at once on this machine run each about a fifth slower than six, and the first phase also shared the cores with pulse_core, the tests and the flow, so the wider sign-off gained little beyond the CPU that 7ae6b28 took out. The whole of CI costs about 9,000 CPU seconds at six runs at once, which on this machine is about 25 minutes. A third of it would have to go to meet 20 minutes, and no change that keeps the figures and the solver's tolerances does that, so the time stays listed in signoff/pending as unmet.
+
+The third table is from the final CI run, at commit 0e88dea on 2026-12-23, with ppm_logic at four cells and nothing else running beside it. It took 23.1 minutes. The spec group took 1,180 s and the faults 86 s.
+
+| configuration | bench | runs | CPU s per run at tt | slowest corner | CPU s per run there | total CPU s |
+|---|---|---|---|---|---|---|
+| catapulse | flow | 1 | 0.6 | tt | 0.6 | 0.6 |
+| catapulse | logic | 1 | 0.3 | tt | 0.3 | 0.3 |
+| catapulse | loop | 5 | 0.6 | fast_hot | 0.6 | 2.3 |
+| catapulse | model | 5 | 98.2 | fast_mixed | 101.2 | 491.6 |
+| catapulse | osc | 110 | 5.9 | fast_mixed | 6.2 | 605.6 |
+| catapulse | pulse | 260 | 13.8 | fast_mixed | 18.1 | 4282.6 |
+| catapulse | ref | 5 | 55.2 | fast_hot | 68.0 | 273.2 |
+| catapulse | sleep | 5 | 195.7 | slow_cold | 208.8 | 960.7 |
+| catapulse | tx | 21 | 86.6 | tt | 86.6 | 1725.6 |
+| catapulse | tx (fault even_edge_chain) | 1 | 80.8 | tt | 80.8 | 80.8 |
+| catapulse | logic (fault ppm_bit_on_rise) | 1 | 0.4 | tt | 0.4 | 0.4 |
+| catapulse | osc (fault short_timing_resistor) | 20 | 7.1 | fast_hot | 8.4 | 135.6 |
+| pulse_core | core | 5 | 116.5 | slow_mixed | 124.3 | 584.0 |
+| all | | 440 | | | | 9143.5 |
