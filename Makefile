@@ -59,7 +59,8 @@ pytest: $(DEPS)
 
 # every configuration side by side, each into build/signoff-NAME.log
 # catapulse gets every core and each other configuration one more job, since pulse_core
-# (DRC, LVS, extraction and five core runs) ends within the first half of catapulse's run.
+# (DRC, LVS, extraction and five core runs) ends well before catapulse, at about 15 of its 20
+# minutes in the CI run at 0e88dea.
 signoff: $(DEPS) layout
 	@large=$$(nproc); share=1; \
 	pids=""; trap 'kill $$pids 2>/dev/null' INT TERM; \
