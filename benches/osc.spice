@@ -12,7 +12,9 @@ Rpd pdsrc pd 1k
 
 Xref vdd 0 pd vbp vbn ptat_ref
 Xosc vdd 0 pd vbp vbn clk relax_osc
-Xchain vdd 0 clk edge edge_chain
+* fire held low, so edge stays high as between pulses
+Xchain vdd 0 pd clk 0 rose fell frame edge edge_chain
+Cframe frame 0 1p
 
 * start in power-down with the Schmitt output low, C_t empty and the oscillator held
 .ic v(xosc.so)=0 v(xosc.ct)=0 v(xosc.delay)={vdd}

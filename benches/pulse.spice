@@ -14,7 +14,9 @@ Rpd pdsource pd 1k
 * transmitter blocks
 xref vdd 0 pd vbp vbn ptat_ref
 xosc vdd 0 pd vbp vbn clk relax_osc
-xchain vdd 0 clk edge edge_chain
+* A wire from rose to fire stands in for ppm_logic with its bit at 0, whose mux passes rose.
+xchain vdd 0 pd clk rose rose fell frame edge edge_chain
+cframe frame 0 1p
 xcore vdd 0 pd vbp edge collector pulse_core
 Vcollector out collector 0
 xtank src out load antenna_lc

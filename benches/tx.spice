@@ -2,12 +2,15 @@ Catapulse pulse train after enable
 .include ../circuits/catapulse.spice
 .include antenna_lc.spice
 
-* supply, enable and board network
+* supply, enable, data held low, frame pad and board network
 vsupply src 0 {vdd}
 rsupply src vdd 1
 vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 rpd pd_source pd 1k
-xtx vdd 0 pd out catapulse
+vdata data_source 0 0
+rdata data_source data 1k
+xtx vdd 0 pd data frame out catapulse
+cframe frame 0 1p
 xboard src out load antenna_lc
 
 * start in power-down with the Schmitt output low, C_t empty and the oscillator held
@@ -16,7 +19,8 @@ xboard src out load antenna_lc
 .control
 set num_threads=1
 save v(load) v(xtx.clk) v(pd) v(src) v(out) i(vsupply)
-* A 1 ns step limit let the cold HBT models stall at the first clk edge at fast_mixed.
+* A 1 ns step limit let the cold HBT models stall at the first clk edge at fast_mixed, and 2 ns
+* with rshunt still stalled at slow_mixed, -40 C, 1.32 V.
 tran 2p 8.5u 0 0.5n
 
 * collector swing over the whole run

@@ -77,7 +77,8 @@ Vpd pd 0 0
 Vbp vbp 0 {vdd}
 Vbn vbn 0 0
 xosc vdd 0 pd vbp vbn clk relax_osc
-xchain vdd 0 clk edge edge_chain
+xchain vdd 0 pd clk 0 rose fell frame edge edge_chain
+Cframe frame 0 1p
 .nodeset v(xosc.delay)=0 v(xosc.delay_b)={vdd}
 .ic v(xosc.delay)=0 v(xosc.delay_b)={vdd}
 """
@@ -181,7 +182,8 @@ Vosc_sense vdd vdd_osc 0
 Vchain_sense vdd vdd_chain 0
 xref vdd_ref 0 pd vbp vbn ptat_ref
 xosc vdd_osc 0 pd vbp vbn clk relax_osc
-xchain vdd_chain 0 clk edge edge_chain
+xchain vdd_chain 0 pd clk 0 rose fell frame edge edge_chain
+Cframe frame 0 1p
 .ic v(xosc.so)=0 v(xosc.ct)=0 v(xosc.delay)={{vdd}}
 """
     half = corner.vdd / 2

@@ -17,7 +17,7 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "ppm_logic" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "ppm_logic" / "base"
 STAMP = WORK / "inputs.sha256"
 SPICE = ROOT / "build" / "logic" / "ppm_logic.spice"
-INPUTS = ["ppm_logic.sv", "ppm_logic.sdc", "config.mk", "cts.tcl", "flow.sh"]
+INPUTS = ["ppm_logic.sv", "ppm_logic.sdc", "config.mk", "cts.tcl", "cells_latch.v", "flow.sh"]
 FINAL = ["6_final.odb", "6_final.v", "6_final.spef"]
 
 PORTS = ["vdd", "vss", "pd", "data", "rose", "fell", "fire"]
@@ -27,7 +27,8 @@ DERATE = {"early": 0.95, "late": 1.05}
 ROUTE_LINE = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
 ANTENNA_LINE = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$")
 STA_LINE = re.compile(r"^flow_sta (\w+) (\S+)\s*$")
-STA_KEYS = ["setup_slow", "setup_fast", "hold_slow", "hold_fast", "unrouted", "area_um2", "cells"]
+STA_KEYS = ["setup_slow", "setup_fast", "hold_slow", "hold_fast", "unrouted", "area_um2", "cells",
+            "inputs_checked", "inputs_unchecked"]
 
 
 class FlowError(RuntimeError):
@@ -115,6 +116,8 @@ def parse_sta(text):
     for key in STA_KEYS[:4]:
         if abs(values[key]) > 1e6:
             raise FlowError(f"{key} has no constrained path")
+    if values["inputs_checked"] < 1:
+        raise FlowError("no register input has a setup and a hold check")
     return values
 
 
@@ -146,6 +149,23 @@ foreach net [$block getNets] {{
   if {{$pins >= 2 && [$net getWire] eq "NULL"}} {{ incr unrouted }}
 }}
 puts "flow_sta unrouted $unrouted"
+
+# count register inputs with and without both checks
+# The clears are skipped, since pd is a false path. A data input that misses a
+# setup or a hold check counts as a violation, so the worst slacks above cannot
+# pass on the paths to fire alone.
+set checked 0
+set unchecked 0
+foreach pin [all_registers -data_pins] {{
+  if {{[get_property $pin lib_pin_name] in {{RESET_B SET_B}}}} continue
+  set timed 1
+  foreach slack [list [get_property $pin slack_max] [get_property $pin slack_min]] {{
+    if {{![string is double -strict $slack] || abs($slack) > 1e6}} {{ set timed 0 }}
+  }}
+  if {{$timed}} {{ incr checked }} else {{ incr unchecked }}
+}}
+puts "flow_sta inputs_checked $checked"
+puts "flow_sta inputs_unchecked $unchecked"
 
 # sum the logic without fill
 set dbu [$block getDbUnitsPerMicron]
@@ -199,11 +219,12 @@ def bench():
     timing = time_block()
 
     figures = {
-        "violations": routing + antennas + int(timing["unrouted"]),
+        "violations": routing + antennas + int(timing["unrouted"]) + int(timing["inputs_unchecked"]),
         "setup_slack_ns": min(timing["setup_slow"], timing["setup_fast"]),
         "hold_slack_ns": min(timing["hold_slow"], timing["hold_fast"]),
     }
     say(f"routing {routing}, antenna {antennas}, unrouted {int(timing['unrouted'])}")
+    say(f"register inputs timed {int(timing['inputs_checked'])}, untimed {int(timing['inputs_unchecked'])}")
     say(f"setup slow {timing['setup_slow']:.4f} ns, fast {timing['setup_fast']:.4f} ns")
     say(f"hold slow {timing['hold_slow']:.4f} ns, fast {timing['hold_fast']:.4f} ns")
 

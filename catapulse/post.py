@@ -109,7 +109,14 @@ def ppm_figures(folder):
         -column(table, "i(vsupply)"), supply())
 
 
-BENCHES = {"pulse": pulse_figures, "tx": tx_figures, "ppm": ppm_figures}
+def ramp_figures(folder):
+    table = read_table(folder / "ppm_ramp.txt")
+    return train.ramp_figures(
+        column(table, "time"), column(table, "v(load)"), column(table, "frame"),
+        column(table, "data"), column(table, "fire"), column(table, "v(src)"), supply())
+
+
+BENCHES = {"pulse": pulse_figures, "tx": tx_figures, "ppm": ppm_figures, "ppm_ramp": ramp_figures}
 
 
 def main(argv=None):

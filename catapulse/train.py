@@ -209,3 +209,43 @@ def ppm_figures(time, load, frame, data, pd, supply, current, vdd):
             "ones": sum(bits),
             "bit_pairs": len(pairs),
             "power_uw": frame_power(time, supply, current, rises) * 1e6}
+
+
+def ramp_figures(time, load, frame, data, fire, supply, vdd):
+    """The figures of a supply ramp with pd low: where the first frame fires, and the good frames at full supply.
+
+    Levels follow the ramping supply, so frame and fire are read as shares of it. ramp_first_bit
+    is 0 when fire's first pulse lies nearer the first rising frame edge than that frame's falling
+    edge, and 1 otherwise. Good frames are counted from the first one that starts at full supply.
+    """
+    share = lambda signal: signal / np.maximum(supply, 0.1)
+    rises = crossings(time, share(frame), 0.5, rising=True)
+    falls = crossings(time, share(frame), 0.5, rising=False)
+    fires = crossings(time, share(fire), 0.5, rising=True)
+    if len(rises) < 2:
+        raise TrainError("frame rises fewer than twice during the run")
+
+    # place fire's first pulse by the nearer edge of the first frame
+    # At the start of the ramp the gates are slow, so fire may trail its edge by more than the
+    # placement window or lead frame's own slow edge; only the nearer edge is taken.
+    inside = falls[(falls > rises[0]) & (falls < rises[1])]
+    after = fires[fires >= rises[0] - PLACEMENT]
+    if len(inside) != 1 or len(after) == 0:
+        raise TrainError(f"the first frame holds {len(inside)} falling edges and fire has {len(after)} pulses after it starts")
+    first_bit = int(abs(after[0] - inside[0]) < abs(after[0] - rises[0]))
+
+    # count good frames at full supply
+    full = time[np.flatnonzero(supply >= 0.99 * vdd)]
+    if len(full) == 0:
+        raise TrainError("the supply never reaches 99 % of vdd")
+    late = rises[rises >= full[0]]
+    early = rises[rises < full[0]]
+    if len(late) < 2 or len(early) == 0:
+        raise TrainError("frame rises fewer than twice at full supply, or not before it")
+
+    # take the first late frame's bit from the frame before it
+    bits = frame_bits(np.concatenate((early[-1:], late)), falls, time, data, 0.5 * vdd)[1:]
+    pulses = [e for e in events(time, load) if e.time >= late[0]]
+    return {"ramp_first_bit": first_bit,
+            "ramp_good_frames": good_frames(pulses, late, falls, bits),
+            "ramp_frames": len(late) - 1}

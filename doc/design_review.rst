@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. A review of the drawn core and the model, by reading and by fixed-seed mismatch runs of single benches on the extracted core, added findings 27 to 32. Findings 27 to 31 led to the rail of stacked NMOS diodes, the averaged HBTs of the reference and the impulse stage, and the mended sleep bench; their figures come from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, on the extracted pulse_core. Finding 32 belongs to the antenna-feed model, which is not built yet and stands in signoff/pending. A review of the mismatch work and the logic, by reading and by short runs of single benches, added findings 33 to 40. Findings 33 to 36 led to the power-down switches of pulse_core, the delayed release of the oscillator, the spectrum at every supply and temperature limit and the bench cost table; their figures come from `signoff run signoff/catapulse.toml` in the CI run at commit eb49490 on 2026-12-23, unless a row names another run. Findings 37 to 40 belong to the modulation and the drawn macro, which are not built yet and stand in signoff/pending. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation against the specification, the locked limits and the kit's model files. A second reading of the revised plan and the specification added findings 17 to 19. Each was then checked by the shortest simulation or test that shows it, and each already held for the circuit as built. A review of the first circuit on transistors, by reading its netlists and benches and by short runs of single benches, added findings 20 to 26. They led to the regulated drive rail, the PMOS pre-bias follower and two more corners, slow_mixed and fast_mixed, with rppd and cap_cmim crossed. The figures quoted below come from the run `signoff run signoff/catapulse.toml` of 2026-12-22 on the schematic. A review of the drawn core and the model, by reading and by fixed-seed mismatch runs of single benches on the extracted core, added findings 27 to 32. Findings 27 to 31 led to the rail of stacked NMOS diodes, the averaged HBTs of the reference and the impulse stage, and the mended sleep bench; their figures come from `signoff run signoff/catapulse.toml` at commit c2018d8 on 2026-12-23, on the extracted pulse_core. Finding 32 belongs to the antenna-feed model, which is not built yet and stands in signoff/pending. A review of the mismatch work and the logic, by reading and by short runs of single benches, added findings 33 to 40. Findings 33 to 36 led to the power-down switches of pulse_core, the delayed release of the oscillator, the spectrum at every supply and temperature limit and the bench cost table; their figures come from `signoff run signoff/catapulse.toml` in the CI run at commit eb49490 on 2026-12-23, unless a row names another run. Findings 37 and 38 led to the pd receiver, and their runs are named in the table. Findings 39 and 40 belong to the drawn macro, which is not built yet and stands in signoff/pending. The table keeps each failing case, its severity, the fix or the reason for none, and the row, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,13 +195,13 @@ The plan was reviewed before design work by reading and hand calculation against
    * - 37
      - Power-down entry can send a pulse in the wrong place once the modulation is in, since the oscillator's pd devices pull clk low before ppm_logic's clear acts.
      - moderate
-     - Belongs to the modulation, not built yet: one pd receiver with hysteresis for every pd-gated device and the clear, and fire gated by pd. The oscillator's hold signal already rises two gate delays after pd.
-     - signoff/pending (ppm_function, race)
+     - pd_receiver, a Schmitt receiver with 0.24 to 0.33 V of hysteresis, drives every pd-gated device as pdi and ppm_logic's clear, and pd holds both one-shots low inside edge_chain, so fire stays low in power-down. The sleep bench enters power-down with data high inside a one-shot and in the discharge half with 1 ns, 10 ns and 1 us edges. No entry sends a pulse out of its place, but with a 1 us edge in the discharge half the frame's own pulse at its falling clk edge still comes after pd has crossed 10 % of vdd and before the receiver trips, which stray_pulses counts.
+     - stray_pulses and the sleep rows; signoff/pending (stray_pulses)
    * - 38
      - A supply ramp with pd low leaves ppm_logic's register unknown.
      - moderate
-     - Belongs to the modulation, not built yet. relax_osc's hold node is returned to vdd and released only by the reference current, so the oscillator already stays held through a ramp until the reference runs; the register's clear is still to come.
-     - signoff/pending (ppm_function)
+     - pd_receiver also holds the clear while its stopped node, which rides up with the supply on a MIM, has not been emptied by a mirror from vbn, that is until the reference runs. The ppm_ramp bench ramps vdd from 0.2 to vdd in 10 us with pd low and both latches of the register set at 1, and reads where the first frame fires and the good frames at full supply. A first run, in which the bench left the stopped node at 0 V, fired the first frame late at fast_hot, so the bench can see the fault.
+     - ramp_first_bit and ramp_good_frames at tt and fast_hot
    * - 39
      - The macro's ground path to the impulse stage has no limit, and each ohm in it costs about 7 % of the peak.
      - serious

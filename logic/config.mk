@@ -9,7 +9,13 @@ export DESIGN_NICKNAME = ppm_logic
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(LOGIC_DIR)/ppm_logic.sv
 export SDC_FILE = $(LOGIC_DIR)/ppm_logic.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# Read the source with yosys' own frontend, not slang. Only the former infers a
+# latch with a clear as one cell, and slang's plain latch and gates would cost
+# three more cells.
+
+# latches with a clear onto dlhrq and dllrq
+export LATCH_MAP_FILE = $(LOGIC_DIR)/cells_latch.v
 
 # slow and fast corners from the kit
 export CORNERS = slow fast
@@ -27,7 +33,7 @@ export DONT_BUFFER_PORTS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# fell clocks one register, so it needs no tree
+# fell gates the two latches directly, so it needs no tree
 export PRE_CTS_TCL = $(LOGIC_DIR)/cts.tcl
 
 # fill without decaps

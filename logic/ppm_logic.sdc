@@ -13,13 +13,19 @@ set shot_max 20.0
 # host reference, clk rising
 create_clock -name frame -period $clk_period
 
-# The register takes data as fell falls, w after clk falls. The waveform holds
-# the earliest such edge (short half period, shortest w) for setup, and the hold
-# uncertainty moves it to the latest (long half period, longest w).
+# The master latch closes on data as fell falls, w after clk falls. The
+# waveform holds the earliest such edge (short half period, shortest w) for
+# setup, and the hold uncertainty moves it to the latest (long half period,
+# longest w).
 set fell_rise $half
 set fell_fall [expr {$half + $shot_min}]
 create_clock -name fell -period $clk_period -waveform [list $fell_rise $fell_fall] [get_ports fell]
-set_clock_uncertainty -hold [expr {$duty_spread + $shot_max - $shot_min}] [get_clocks fell]
+
+# Apply the spread only from the host to the master. The path from master to
+# slave starts and ends on the same fell edge, so the spread would make its
+# hold check fail for nothing.
+set_clock_uncertainty -hold -from [get_clocks frame] -to [get_clocks fell] \
+  [expr {$duty_spread + $shot_max - $shot_min}]
 
 # The host changes data 1 to 20 ns after clk rises, frame's buffer included.
 set_input_delay -clock frame -max 20.0 [get_ports data]

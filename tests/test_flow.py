@@ -56,6 +56,14 @@ def test_sta_clean():
     assert values["unrouted"] == 0
     assert values["cells"] == 13
     assert values["area_um2"] == pytest.approx(152.41, abs=0.01)
+    assert values["inputs_checked"] == 1
+    assert values["inputs_unchecked"] == 0
+
+
+def test_sta_without_timed_register_raises():
+    text = case("flow_sta_clean.log").replace("inputs_checked 1", "inputs_checked 0")
+    with pytest.raises(flow.FlowError, match="no register input"):
+        flow.parse_sta(text)
 
 
 @pytest.mark.parametrize("name, message", [

@@ -94,3 +94,32 @@ def test_pd_must_fall_once():
     time, load, frame, data, pd, supply, current = run()
     with pytest.raises(train.TrainError):
         train.ppm_figures(time, load, frame, data, np.zeros_like(pd), supply, current, VDD)
+
+
+def ramp(first_late=False, end_ramp=3e-6):
+    """A supply ramp with frames running through it; fire and frame scale with the supply."""
+    time, load, frame, data, pd, supply, current = run()
+    supply = np.clip(0.2 + (VDD - 0.2) * time / end_ramp, 0.2, VDD)
+    frame = frame / VDD * supply
+    rises = FIRST_EDGE + PERIOD * np.arange(11)
+    fire = np.zeros_like(time)
+    first = rises[0] + (0.5 * PERIOD if first_late else 0.0)
+    for start in [first] + list(rises[1:]):
+        fire += supply * ((time >= start + 1e-9) & (time < start + 8e-9))
+    return time, load, frame, data, fire, supply
+
+
+def test_ramp_first_frame_at_its_start():
+    result = train.ramp_figures(*ramp(), VDD)
+    assert result["ramp_first_bit"] == 0
+    assert result["ramp_good_frames"] >= 3
+
+
+def test_ramp_first_frame_late():
+    assert train.ramp_figures(*ramp(first_late=True), VDD)["ramp_first_bit"] == 1
+
+
+def test_ramp_never_at_full_supply_fails():
+    time, load, frame, data, fire, supply = ramp(end_ramp=1.0)
+    with pytest.raises(train.TrainError):
+        train.ramp_figures(time, load, frame, data, fire, supply, VDD)

@@ -6,15 +6,22 @@ An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger set
 
 The last inverter of pulse_core runs from vreg, a regulated rail of about 0.76 to 0.97 V, so the spike does not follow the supply. vreg is set by two stacked NMOS diodes fed from the reference and buffered by a PMOS follower onto 4.1 pF of MIM. No resistor carries that current, so the rail moves with the current's mismatch only through the diodes' overdrive. It rises when hot and on slow devices, which offsets the weaker HBT and slower edges there. The reference averages its HBTs over four Q1 and thirty-two Q2 devices. The pre-bias of the impulse stage follows a replica of four npn13G2 devices through a PMOS level shift and a PMOS follower, with an NMOS booster that charges its 9.6 pF bypass after enable.
 
-The macro does not modulate yet. Its pulse-position logic, ppm_logic, is written in SystemVerilog, checked in Icarus around the model and taken through the stock OpenROAD flow, but it is not wired into the macro until edge_chain has its one-shots (see signoff/pending).
+The data input moves each pulse by half a period. edge_chain makes two one-shots from the clock, rose after each rising edge and fell after each falling edge, and ppm_logic passes rose when its bit is 0 and fell when it is 1. The bit is taken from data at the end of fell, so the bit loaded in one frame steers the next. ppm_logic is written in SystemVerilog and taken through the stock OpenROAD flow, and every bench of the whole macro runs its routed netlist of four standard cells (two latches, an inverter and a mux). frame is the clock buffered for a 1 pF pad, and the host changes data after frame rises. A receiver with hysteresis drives every power-down switch of the macro from pd, and clears the register in power-down and while the reference has not started.
 
 ```
-            +-----------+ vbp,vbn +------------+ clk  +------------+ edge  +-----------------------------+ out
- pd ---+--->| ptat_ref  |-------->| relax_osc  |----->| edge_chain |------>| pulse_core                  |-----+---- L_tank (Q=10) --- vdd
-       |    +-----------+         +------------+      +------------+       |  3 inverters, C_d + R_d,    |     +---- C_tank --- 0
-       +------------------------------^   pd, vbp ---------------------->|  bypassed pre-bias, clamp,  |     +---- C_blk -- 50 ohm -- 0
-                                                                           |  degenerated npn13G2, decap |
-                                                                           +-----------------------------+
+      +-------------+ pdi  +-----------+ vbp,vbn +------------+ clk  +------------+ rose, fell +-----------+
+ pd ->| pd_receiver |----->| ptat_ref  |-------->| relax_osc  |----->| edge_chain |----------->| ppm_logic |<- data
+      +-------------+      +-----------+         +------------+      |            |<-----------|           |
+        |  clr ------------------------------------------------------|----------->|    fire    +-----------+
+        |                                                             |            |--> frame
+        +-- pdi to every block                                        +------------+
+                                                                           | edge
+                                                                      +-----------------------------+ out
+                                                                      | pulse_core                  |-----+---- L_tank (Q=10) --- vdd
+                                                                      |  3 inverters, C_d + R_d,    |     +---- C_tank --- 0
+                                                                      |  bypassed pre-bias, clamp,  |     +---- C_blk -- 50 ohm -- 0
+                                                                      |  degenerated npn13G2, decap |
+                                                                      +-----------------------------+
 ```
 
 ## Results
@@ -73,7 +80,9 @@ Note these limits of the impulse stage:
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | common ground of all blocks |
-| pd | input | power-down, active high, CMOS level |
+| pd | input | power-down, active high, CMOS level, through a receiver with 0.24 to 0.33 V of hysteresis |
+| data | input | pulse position, CMOS level. The bit present at the end of a frame's falling-edge one-shot (5 to 12 ns after frame falls) steers the next frame: 0 sends its pulse at the frame's start, 1 half a period later |
+| frame | output | clk buffered for a 1 pF pad, rising at each frame's start. Change data after frame rises |
 | out | output | collector of the impulse stage, to the external tank and antenna |
 
 The external network of benches/antenna_lc.spice is part of every bench: 0.35 nH with a coil Q of 10 from the supply to out, 1.65 pF from out to ground (pad and ESD included), and the 50 ohm antenna through 10 pF.

@@ -19,10 +19,12 @@ An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger set
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V, shared by every block |
 | vss | ground | common ground of all blocks |
-| pd | input | power-down, active high, CMOS level from vdd |
+| pd | input | power-down, active high, CMOS level from vdd, through a receiver with 0.24 to 0.33 V of hysteresis |
+| data | input | pulse position, CMOS level. The bit present at the end of a frame's falling-edge one-shot (5 to 12 ns after frame falls) steers the next frame: 0 sends its pulse at the frame's start, 1 half a period later |
+| frame | output | clk buffered for a 1 pF pad, rising at each frame's start |
 | out | output | open collector of the impulse stage, to the external tank and DC block |
 
-The macro has no clocked logic and no configuration. The pulse rate is fixed by the oscillator and is not trimmed.
+The host changes data after frame rises, which leaves about half a period before the sampling instant. The first frame after enable always sends its pulse at its start, since the register is cleared in power-down and while the reference is starting. With data held low the macro sends one pulse at each frame's start. The pulse rate is fixed by the oscillator and is not trimmed.
 
 ## Operating conditions
 

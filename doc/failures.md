@@ -59,6 +59,18 @@ The rail is now set on a small node (vref) and buffered onto vreg by a PMOS foll
 
 **The second cut meets the power-down budget, but the register stops some runs at a clk edge.** It keeps the first cut's one-shots (w of 5.7 to 10.0 ns over every corner and limit in runs of edge_chain and ppm_logic alone) and its three-stage fire buffer, with ppm_logic's four cells. The PMOS devices that stand off in power-down are 0.25 um long, which at fast_hot, 85 C leaks a sixth as much per um as 0.13 um for about half the drive, and the frame buffer's last PMOS is 6/0.25 um, which gives 1.0 to 3.3 ns edges into the 1 pF pad. In single runs of 2026-12-23 the shares bench at fast_hot gave 170.3 nA for the macro, 20.3 nA of it in edge_chain and 32.9 nA in ppm_logic. The tx bench's operating point failed at slow_mixed and fast_mixed after gmin and source stepping, and a .nodeset of the chain's and the reference's power-down levels now starts it. The osc bench still stopped with "timestep too small" at a clk edge at slow_cold, -40 C, 1.08 V and at fast_hot, -40 C, 1.32 V, and the sleep bench at fast_hot at 3.6 us, each naming the reference's XQ1A or an HBT of the impulse stage. With the reference replaced by ideal sources, the osc run at slow_cold stopped on node vdd, so the reference only reports it. That run kept stopping without the 1 pF decoupling MIM, with 1 ohm on pd and 1 milliohm on vdd, with the nodeset, with self-heating in the reference, with trap in place of gear, with KLU, with itl4 at 100 and with looser abstol, vntol, chgtol, trtol or gmin, which were tried only to find the cause. It ran through without the register, with the register clocked by fell directly, and with 100 Mohm from the register's net9 to vss in a copy of sg13g2_dfrbpq_1, and the same resistor took the sleep bench's first run at fast_hot through the 3.6 us at which it had stopped. net9 lies between the master latch's feedback NMOS pair. While CLK is high with a 0 stored, only an NMOS that passes a high level holds it, so it sits near vdd less a threshold on subthreshold current. With data held low the register holds 0 between the one-shots, so that state lasts nearly the whole period. The runs that went through also cost more: tx took 131 to 178 s of CPU against about 90 s, sleep at slow_cold 387 s against 252 s and osc about four times as long. The cut was not taken in, and the macro keeps its single-inverter edge_chain until the register's clocking or its cell is changed.
 
+**The third cut takes the register as two latch cells, and the macro runs with it.** The flip-flop's weakly held node was the second cut's stop, so ppm_logic's register is now a master latch (sg13g2_dlhrq_1, open while fell is high) and a slave latch (sg13g2_dllrq_1, open while fell is low), which hold their state in full clocked-inverter loops. slang turned a latch with a clear into a plain latch and three gates, so the flow reads the source with yosys' own frontend and maps the two latches with a small techmap of the project's. The block is still four cells. The one-shots are rebuilt as NOR gates of clk, an RC-delayed copy and pd, so pd holds both low. In single runs of 2026-12-23 the tx bench ran through every limit at fast_hot, and at -40 C at slow_mixed and fast_mixed, where the second cut had stopped. The four cells leak 44.2 nA with data low and 49.9 nA with data high at fast_hot, 85 C, 1.32 V in a deck of the cell alone (not kept), over the 40 nA that the power-down table gives ppm_logic. The latch pair costs about 10 to 16 nA more than the flip-flop.
+
+**The pulse came before frame's rising edge.** The first ppm run at tt gave good_frames = 0 with every pulse in place: the pulse peaked 0.6 ns before frame crossed vdd/2, since frame drives 1 pF and the fire path had only small gates. A first fix loaded the fire buffer's middle stage with 390 fF, then 160 fF, of MIM, but at slow_cold, -40 C, 1.08 V the pulse then came more than 5 ns after the rising clk edge, where the tx bench no longer pairs it with its edge, and clean_periods fell to 0. The frame buffer is now stronger (10/0.25 um PMOS, 3.3 um NMOS), which brings frame to vdd/2 0.7 to 1.4 ns after clk, and the middle stage drives 80 fF through a 0.3 um PMOS. In runs of edge_chain alone at the five corners, edge falls 0.15 to 1.4 ns after frame crosses vdd/2 and at most 2.6 ns after clk.
+
+**The HBT models stalled with a step limit above 0.5 ns.** With a 2 ns limit, the tx bench stopped with "timestep too small" (a timestep of 2.5e-21 s) in the impulse stage at fast_mixed, -40 C and in the reference at slow_mixed, -40 C, as a one-shot ended. The same runs went through with rshunt=1e12, which gives every node 1 pA/V to ground, so a node held only by off devices was the cause, not the HBTs that reported it. trtol=1 alone still stopped. With rshunt the tx bench at a 2 ns limit matched the 0.5 ns runs at tt and fast_hot at 27 C and 85 C (rate within 0.05 %, first_ratio within 0.004, power within 0.01 uW) at about 55 % of the CPU time, and it ran through at slow_mixed and fast_mixed at -40 C at both supply limits. A 5 ns limit still stopped at tt, 85 C. rshunt is set for every simulation of the macro's configuration.
+
+**Hosts of the kit's cells stopped the ppm runs.** A three-stage LFSR of sg13g2_dfrbpq_1 clocked by frame, and then one of sg13g2_dllrq_1 and sg13g2_dlhrq_1 latch pairs, stopped the ppm bench with "timestep too small" in the reference's Q1 at -40 C and 1.08 V at tt, fast_hot and slow_cold, with gear and with trap. An RC of 20 ns on the host's clock moved each stop to about 15 ns after the frame edge, where the host's state and data changed, and the run went through with data from a source and the macro unchanged. The operating point also failed at -40 C while the host sat on a supply of its own with its reset low. The host is now an LFSR of ngspice's digital models that changes data 15 ns after frame rises, which signoff/pending lists against the architecture's host of standard cells. With the 2 ns step limit of the tx bench even that host stopped the run at tt as data changed, so the ppm and race benches keep 0.5 ns.
+
+**A slow pd edge lets the frame's own pulse out after pd has crossed 10 % of vdd.** The sleep bench enters power-down with data high in the discharge half with a 1 us pd edge. The receiver trips near 56 % of vdd, about 0.45 us after pd crosses 10 %, and the falling clk edge of that frame comes inside that window at tt, fast_hot and slow_mixed, so a full pulse goes out at its own place in the frame, while pdi, clr and rose are still low and fell and fire high. stray_pulses counts it as it is defined, and the row stays in signoff/pending. With 1 ns and 10 ns edges and inside a one-shot no pulse went out at any corner run.
+
+**The register's clear missed a supply ramp at fast_hot.** The first receiver let its stopped node ride up on a MIM to vdd from 0 V, so in a ramp from 0.2 V, where the ppm_ramp bench can set the register at 1, the operating point left the node at 0 V and the clear never rose; the register kept 1 until the first fell sampled data, and the first frame fired late. The bench now starts the receiver's stopped node and the oscillator's delay node at the supply, as the ramp from 0 V leaves them.
+
 ## Layout
 
 **The reference start-up figure failed at every corner once the extracted core was simulated.** The pd and vbp routes ran on neighbouring Metal3 tracks through the bias rows, about 6 fF apart. Each clk edge of relax_osc kicks pd by about 30 mV through its 1 kohm source, and that coupled a 0.35 mV step onto vbp. The unit mirror that the ref bench probes returned it as a 15 % current spike, so the current never stayed within 5 % of its final value. The tracks were reordered so that vbp runs between the stack and rep tracks, and pd beside pdb at the far edge. The pd to vbp coupling fell to below 0.01 fF, and start-up is 0.71 us at tt.
