@@ -9,8 +9,10 @@ import numpy as np
 
 from catapulse import pulse, train
 
+# The pulse peaks up to about 3.5 ns after the rising clk edge at slow_cold, -40 C, since the
+# fire buffer is slowed to follow frame, and the tx bench pairs a pulse with its edge within 5 ns.
 PULSE_BEFORE = 0.2e-9
-PULSE_AFTER = 3.0e-9
+PULSE_AFTER = 5.0e-9
 
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|from|to)=.*)?$")
@@ -85,7 +87,7 @@ def pulse_figures(folder):
     edge = rises[0]
     keep = (time >= edge - PULSE_BEFORE) & (time <= edge + PULSE_AFTER)
     if time[-1] < edge + PULSE_AFTER:
-        raise PostError("the run ends less than 3 ns after the rising clk edge")
+        raise PostError("the run ends less than 5 ns after the rising clk edge")
     np.savetxt(folder / "pulse.txt", np.column_stack((time[keep], load[keep])), fmt="%.17g")
     return pulse.metrics(*pulse.load(folder / "pulse.txt"))
 

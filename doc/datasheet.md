@@ -162,33 +162,48 @@ The long-train spectrum comes from the model, with each case's pulse fitted to a
 
 ## Power-down and enable
 
-pd is active high. While pd is high every block is held in a defined state and no bias current flows.
+pd is active high. It reaches the blocks through pd_receiver, a CMOS Schmitt receiver whose rising threshold lies at 0.60 to 0.77 V and falling threshold at 0.35 to 0.44 V over the corners and supply limits (0.24 to 0.33 V of hysteresis, receiver bench of 2026-12-23, `signoff sim benches/crossings.toml receiver`), so a slow pd edge gives one clean transition of pdi. pdi drives every power-down switch of the macro, and while pdi is high every block is held in a defined state and no bias current flows.
 
 | block | in power-down |
 |---|---|
+| pd_receiver | pdi is high, and clr, the register's clear, is high |
 | ptat_ref | vbp is pulled to vdd and vbn to vss, so every mirror in the macro is off. The Q1 base is held low and the start-up path is blocked. |
-| relax_osc | A local hold signal, which rises two gate delays after pd, shorts C_t to vss, holds the driver of R_t low and holds the Schmitt trigger's input and output low, so no current flows through R_t or the feedback resistors. clk is low. |
-| edge_chain | static, with clk low and edge high |
+| relax_osc | A local hold signal, which rises two gate delays after pdi, shorts C_t to vss, holds the driver of R_t low and holds the Schmitt trigger's input and output low, so no current flows through R_t or the feedback resistors. clk is low. |
+| edge_chain | pdi holds rose and fell low, so fire is low and edge high. frame is low. |
+| ppm_logic | both latches of the register are cleared |
 | pulse_core | The pre-bias node is emptied and held at vss, so the impulse stage is off. The last inverter's pull-down is opened by a footer and a weak PMOS lifts the drive node to vreg, which is precharged to vdd, so the wide output PMOS sees no voltage across it. The booster, the follower and the rail's sink are switched off. |
 
-The supply current in power-down is about 4.7 nA at tt and 119.1 nA at fast_hot (85 C, 1.32 V), against the specification's limit of 500 nA there and the architecture's budget of 300 nA with the modulation in. The sleep bench measures it as the mean supply current over the last 1 us of 2.5 us in power-down, entered 50 ns after a pulse. The same bench also raises pd 50 ns into the charge half and into the discharge half of a period, each with a 1 ns and a 1 us edge. The clamp does not conduct in any of the four entries, and C_t then sits below 1 uV, so the next enable starts from an empty capacitor.
+The sleep bench measures the supply current as the mean over the last 1 us of 2.5 us in power-down, with data held high so that the register's cells leak their most before the clear. It enters power-down with data high inside a falling-edge one-shot and in the discharge half of a period, each with 1 ns, 10 ns and 1 us edges of pd. The table gives the current at each corner from the CI run named there.
 
-Each block's share comes from the shares bench, `signoff sim benches/crossings.toml shares` at commit eb49490 with the extracted pulse_core, which feeds every block's vdd through its own ammeter and reads the mean current over the last 1 us of 2.5 us in power-down.
+Each block's share comes from the shares bench, `signoff sim benches/crossings.toml shares`, which feeds every block's vdd through its own ammeter and reads the mean current over the last 1 us of 2.5 us in power-down with data low. The figures below are from single runs of 2026-12-23 at fast_hot, 85 C, 1.32 V on commit c51649c's circuits with the frame buffer before its last change (6/0.25 um output PMOS against 10/0.25 um now).
 
-| block | tt | slow_cold | fast_hot | slow_mixed | fast_mixed | budget at fast_hot |
-|---|---|---|---|---|---|---|
-| ptat_ref | 1.33 nA | 0.54 nA | 14.2 nA | 2.16 nA | 1.12 nA | 60 nA with relax_osc |
-| relax_osc | 1.02 nA | 0.07 nA | 40.4 nA | 0.64 nA | 2.32 nA | |
-| edge_chain | 0.13 nA | 0.01 nA | 2.3 nA | 0.04 nA | 0.46 nA | 70 nA with the one-shots |
-| pulse_core | 2.20 nA | 0.09 nA | 63.0 nA | 3.97 nA | 1.69 nA | 130 nA |
-| macro | 4.70 nA | 0.73 nA | 119.9 nA | 6.84 nA | 5.61 nA | 300 nA with ppm_logic |
+| block | fast_hot | budget at fast_hot |
+|---|---|---|
+| pd_receiver | 15.3 nA | not budgeted |
+| ptat_ref | 14.3 nA | 60 nA with relax_osc |
+| relax_osc | 40.4 nA | |
+| edge_chain | 15.1 nA | 70 nA |
+| ppm_logic | 44.2 nA | 40 nA |
+| pulse_core | 62.6 nA | 130 nA |
+| macro | 192.0 nA | 300 nA |
 
-When pd falls, the reference starts and relax_osc stays held until half a reference unit has emptied an 84 fF MIM, about 0.5 us later, so that the drive rail has settled before the first edge. C_t then charges from 0 V, and the first rising clk edge comes after a single charge ramp, which is shorter than a period. The first valid pulse (at least 100 mV at the load) appears 0.79 to 1.63 us after pd crosses vdd/2, and it is 1.007 to 1.132 times the later pulses (see the table). The tx bench counts at least 5 clean periods by 8.5 us at every corner.
+ppm_logic is over its own budget by 4 nA with data low (49.9 nA with data high in a run of the cell alone), because its register is two latch cells rather than a flip-flop (see doc/failures.md). The receiver's 15.3 nA, half of it gate leakage of the pd switches that pdi drives, was not in the budget. The macro stays within the 300 nA.
+
+When pd falls, pdi falls once pd crosses the receiver's lower threshold. The reference starts and relax_osc stays held until half a reference unit has emptied an 84 fF MIM, about 0.5 us later, so that the drive rail has settled before the first edge. clr falls 0.15 to 0.47 us after pd, once a mirror from vbn has emptied the receiver's own MIM, which is before the first falling-edge one-shot at every corner. C_t then charges from 0 V, and the first rising clk edge comes after a single charge ramp. The first frame always sends its pulse at its start, since the register is cleared. The first valid pulse (at least 100 mV at the load) appears after pd crosses vdd/2 as the table gives.
+
+At power-up with pd low, clr stays high while the supply ramps and until the reference runs, because the receiver's stopped node rides up with vdd on its MIM. The ppm_ramp bench ramps vdd from 0.2 V to its value in 10 us with pd low and both latches of the register set at 1, and the first frame fires at its start (ramp_first_bit in the table).
+
+Power-down entry with a slow edge is not clean in one case. With a 1 us pd edge the receiver trips about 0.45 us after pd crosses 10 % of vdd, and a falling clk edge in that window still sends the frame's own pulse when its bit is 1. That pulse sits at its place in the frame, but the stray_pulses row counts it and is listed as not met.
 
 These cases have not been simulated:
 - a pd high time shorter than the sleep bench's 2.5 us, followed by a new enable
-- the load voltage at the power-down edge itself, since the sleep bench does not record the load
-- pd driven at levels other than the rails, or with edges slower than 1 us.
+- pd held at levels between the receiver's thresholds.
+
+## Data timing
+
+data is sampled by ppm_logic's master latch at the end of the falling-edge one-shot fell, w after frame falls, where w is 5.4 to 12.1 ns over the corners (runs of edge_chain alone). In the race bench, which moves the data edge across that instant in 30 ps steps at the five corners, a rising data edge was kept when it came 79 to 192 ps or more before the end of fell and lost when it came 28 to 76 ps before it, and a falling edge was kept from 56 to 70 ps before it at the fast corners. Every frame of those runs still held exactly one pulse in one half, with no runt. The host must therefore hold data steady from 0.2 ns before the end of fell until it has ended, which the rule of changing data after frame rises meets by about half a period. The race bench's figures come from runs of 2026-12-23 on the edge_chain before its fire buffer was last changed, which does not move the sampling instant.
+
+ppm_logic, routed by the stock flow, is four cells (sg13g2_dlhrq_1, sg13g2_dllrq_1, sg13g2_inv_1 and sg13g2_mux2_1) on 79.83 um2 of cell area, with 0 violations, 1.68 ns of setup slack and 0.153 ns of hold slack at the fast corner (the flow bench).
 
 ## Behavioural model
 
