@@ -26,46 +26,50 @@ The data input moves each pulse by half a period. edge_chain makes two one-shots
 
 ## Results
 
-Every extracted figure below comes from the CI run of `bash .ci/run` on a clean clone at commit 0e88dea on 2026-12-23, which took 23.1 minutes, over the 20 minutes that the architecture allows (see signoff/pending). Its `signoff run signoff/catapulse.toml` ended SIGNOFF OPEN: every row built so far is met, and the ppm row, whose bench is not built yet, stands in signoff/pending with the other parts not built. pulse_core in that run is the netlist extracted from its layout (the run folders' cells.spice starts with "pulse_core, extracted by Magic"), and the other blocks are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` in the same CI run, with the verdict SIGNOFF PASS. The schematic column comes from `signoff sim signoff/catapulse.toml pulse --schematic --samples 0` at commit eb49490, whose circuits are those of 0e88dea. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the minimum, typical and maximum of every figure, the idle current of each block, each block's share of the power-down current and the external network.
+The figures below come from the CI run of `bash .ci/run` on a clean clone at commit c51649c on 2026-12-23, which took 58.0 minutes, over the 25 minutes that the architecture allows with the modulation (see signoff/pending). Its `signoff run signoff/catapulse.toml` ended SIGNOFF FAIL, because the pulse bench's post cut each pulse 3 ns after the rising clk edge, and at slow_cold and slow_mixed at -40 C the slowed fire buffer puts the peak later, so those runs gave no value. The next commit cuts the pulse 5 ns after the edge. The pulse rows below come from `signoff sim signoff/catapulse.toml pulse -j 8` on that commit, whose circuits are those of c51649c, and no whole CI run was made after it. Every other row was met except stray_pulses, which stands in signoff/pending. pulse_core in these runs is the netlist extracted from its layout, and the other blocks, ppm_logic's routed standard cells included, are schematics. signoff's own table labels these rows "on the schematic" because most blocks are. The core row comes from `signoff run signoff/pulse_core.toml` in the same CI run, with the verdict SIGNOFF PASS. Each figure is the worst case over the five corners (tt, slow_cold, fast_hot, slow_mixed, fast_mixed) and, where the row asks for it, over both supply limits and both temperature limits of each corner. The [datasheet](doc/datasheet.md) gives the power-down shares, the data timing and the external network; its table of electrical characteristics is still that of the CI run at commit 0e88dea, before the modulation.
 
-| row | limit | worst | where | from | schematic worst | margin | status |
+| row | limit | worst | where | from | schematic worst (commit eb49490, before the modulation) | margin | status |
 |---|---|---|---|---|---|---|---|
-| envelope FWHM | at most 350 ps | 164.8 ps | fast_hot, 85 C, 1.08 V | extracted core | 164.5 ps | 185.2 ps | met |
-| peak at the 50 ohm load | at least 100 mV | 130.9 mV | slow_mixed, 85 C, 1.08 V | extracted core | 141.6 mV | 30.9 mV | met |
-| peak under mismatch, mean less three sigma of 30 samples | at least 100 mV | 111.4 mV | slow_mixed, -40 C, 1.08 V | extracted core | | 11.4 mV | met |
-| in-band energy, 3.1 to 10.6 GHz | at least 70 % | 75.8 % | slow_cold, -40 C, 1.08 V | extracted core | 77.8 % | 5.8 % | met |
-| collector maximum | at most 1.6 V | 1.523 V | fast_mixed, 85 C, 1.32 V | extracted core | 1.532 V | 0.077 V | met |
+| envelope FWHM | at most 350 ps | 164.0 ps | fast_hot, 85 C, 1.08 V | extracted core | | 186.0 ps | met |
+| peak at the 50 ohm load | at least 100 mV | 132.6 mV | slow_mixed, 85 C, 1.08 V | extracted core | | 32.6 mV | met |
+| peak under mismatch, mean less three sigma of 30 samples | at least 100 mV | 112.9 mV | slow_mixed, -40 C, 1.08 V | extracted core | | 12.9 mV | met |
+| in-band energy, 3.1 to 10.6 GHz | at least 70 % | 75.1 % | slow_cold, -40 C, 1.08 V | extracted core | | 5.1 % | met |
+| collector maximum | at most 1.6 V | 1.525 V | fast_mixed, 85 C, 1.32 V | extracted core | | 0.075 V | met |
 | core peak, pulse_core alone | at least 100 mV | 126.0 mV | slow_mixed | extracted core | | 26.0 mV | met |
 | clamp vce while it conducts (own row) | at most 1.6 V | does not conduct (0 V) | every corner and limit | extracted core | does not conduct | | met |
-| clamp vce, four power-down entries (own row) | at most 1.6 V | does not conduct (0 V) | every corner | extracted core | | | met |
-| collector from enable through the train (own row) | at most 1.6 V | 1.531 V | fast_hot | extracted core | | 0.069 V | met |
-| peak collector current (own row) | at most 24 mA | 22.6 mA | fast_mixed, 85 C, 1.32 V | extracted core | 23.6 mA | 1.4 mA | met |
-| replica mirror headroom (own row) | at least 0.15 V | 0.388 V | slow_cold, -40 C, 1.08 V | extracted core | 0.388 V | 0.238 V | met |
+| clamp vce, six power-down entries with data high (own row) | at most 1.6 V | does not conduct (0 V) | every corner | extracted core | | | met |
+| pulses after pd crosses 10 % of vdd, six power-down entries with data high (own row) | 0 | 1 | tt, fast_hot, slow_mixed, fast_mixed, 1 us edge in the discharge half | extracted core | | | missed |
+| collector from enable through the train (own row) | at most 1.6 V | 1.532 V | fast_hot, 85 C, 1.32 V | extracted core | | 0.068 V | met |
+| peak collector current (own row) | at most 24 mA | 22.9 mA | fast_mixed, 85 C, 1.32 V | extracted core | | 1.1 mA | met |
+| replica mirror headroom (own row) | at least 0.15 V | 0.388 V | slow_cold, -40 C, 1.08 V | extracted core | | 0.238 V | met |
 | repetition rate | 0.65 to 1.4 MHz | 0.770 to 1.199 MHz | slow_cold, -40 C, 1.08 V and fast_hot, 85 C, 1.32 V | schematic | | | met |
 | repetition rate, 30 mismatch samples a corner | 0.65 to 1.4 MHz | 0.755 to 1.212 MHz | slow_cold and fast_hot | schematic | | | met |
 | repetition rate within 20 % of 1 MHz, trimmed (stretch) | 0.8 to 1.2 MHz | not built | | | | | not built, gates nothing |
 | clean pulse periods, tt | at least 3 | 6 | tt | extracted core | | | met |
 | clean pulse periods, every supply and temperature limit | at least 3 | 5 | slow_cold, -40 C, 1.08 V | extracted core | | | met |
-| first valid pulse after enable, every supply and temperature limit | at most 3 us | 1.629 us | slow_cold, -40 C, 1.08 V | extracted core | | 1.371 us | met |
-| average supply power | at most 30 uW | 15.68 uW | tt | extracted core | | | met |
-| power-down current | at most 500 nA | 119.1 nA | fast_hot | extracted core | | 380.9 nA | met |
+| first valid pulse after enable, every supply and temperature limit | at most 3 us | 1.611 us | slow_cold, -40 C, 1.08 V | extracted core | | 1.389 us | met |
+| average supply power | at most 30 uW | 17.49 uW | tt | extracted core | | | met |
+| power-down current, data high | at most 500 nA | 200.4 nA | fast_hot | extracted core | | 299.6 nA | met |
 | timing capacitor in power-down | at most 50 mV | 0.0003 mV | fast_hot | extracted core | | | met |
-| reference start-up | at most 1 us | 0.874 us | slow_cold | extracted core as load | | 0.126 us | met |
+| reference start-up | at most 1 us | 0.870 us | tt | extracted core as load | | 0.130 us | met |
 | reference loop gain | at most 0.7 | 0.269 | slow_cold | schematic | | | met |
 | rate of the SystemVerilog model against the transistors | at most 3 % | 0.66 % | slow_cold | model against block runs | | 2.34 % | met |
 | failed checks of the logic bench around the model | 0 | 0 | Icarus, 98 frames | RTL | | | met |
 | logic outputs unknown after reset | 0 | 0 | Icarus | RTL | | | met |
 | violations after the stock flow | 0 | 0 | routing, antenna, unrouted nets | ppm_logic routed | | | met |
 | setup slack, 5 % derate | at least 0 ns | 1.683 ns | slow and fast Liberty | ppm_logic routed | | | met |
-| hold slack, 5 % derate | at least 0 ns | 302.3 ns | slow and fast Liberty | ppm_logic routed | | | met |
-| frames at the position of their bit | at least 8 | not built | | | | | not built |
+| hold slack, 5 % derate | at least 0 ns | 0.153 ns | slow and fast Liberty | ppm_logic routed | | | met |
+| frames at the position of their bit, every supply and temperature limit | at least 8 | 9 | slow_cold, -40 C, 1.08 V | extracted core, standard-cell ppm_logic | | | met |
+| frames with other than one pulse, data at the sampling instant (own row) | 0 | 0 | every corner | extracted core | | | met |
+| first frame after a supply ramp with the register at 1 sends at its start (own row) | bit 0 | 0 | tt and fast_hot | extracted core | | | met |
+| good frames at full supply after the ramp (own row) | at least 3 | 5 | tt | extracted core | | | met |
 
-The clamp rows read 0 V because the clamp carries no more than 1 uA in any run: since the power-down repair the last inverter's falling edge is slower, so the negative spike stays within what the base node takes. The rows still hold the clamp's vce at 1.6 V if it conducts. The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, has a mean of 133.4 mV and a sigma of 7.3 mV; at 85 C and 1.08 V the sigma is 4.8 mV and the mean less three sigma 118.3 mV. The aim of a sigma of 5 mV or less is therefore met when hot and missed by 2.3 mV when cold. At tt the energy per pulse is 16.5 pJ (15.68 uW at 0.948 MHz in the same run's tx bench). Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 161.8 mV (-40 C, 1.08 V) to 206.7 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners, the spectrum and a time-step check, run outside CI, are in doc/outside_ci.md.
+The clamp rows read 0 V because the clamp carries no more than 1 uA in any run: since the power-down repair the last inverter's falling edge is slower, so the negative spike stays within what the base node takes. The rows still hold the clamp's vce at 1.6 V if it conducts. The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, gave a mean less three sigma of 112.9 mV in the pulse rerun named above; in the CI run at commit 0e88dea its sigma was 7.3 mV cold and 4.8 mV hot, so the aim of a sigma of 5 mV or less is met when hot and missed when cold. The peak spans 132.6 to 248.4 mV over the corners and limits, against 128.7 to 237.7 mV before, so the GNSS line of the spectrum, which was not rerun, is likely further over its limit. At tt the energy per pulse is 18.4 pJ (17.49 uW at 0.948 MHz in the same run's tx bench, with data low and frame driving 1 pF), against 16.5 pJ before the modulation; the frame pad alone takes about 1.4 uW. Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 165.7 mV (-40 C, 1.08 V) to 209.9 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners, the spectrum and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.028 V on the extracted core, so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA. The ic_peak row reads the current at pulse_core's out port, because the extracted netlist renumbers the four parallel devices; that current also carries the out node's own capacitance, which on the schematic adds 0.4 % to the devices' summed collector current.
-- The first pulse after enable is 1.007 to 1.132 times the later ones over every corner and limit on the extracted core, since relax_osc holds its first edge until the drive rail has settled (see the datasheet). The collector through the train reaches 1.531 V at fast_hot, which the collector_train row holds at 1.6 V.
-- The power-down current at fast_hot is 119 nA, within the architecture's budget of 300 nA, which must also hold the one-shots, the frame buffer and ppm_logic once the modulation is in. pulse_core takes 63 nA of it, and the datasheet gives each block's share.
+- The first pulse after enable is 0.99 to 1.13 times the later ones over every corner and limit on the extracted core in the CI run at commit c51649c, since relax_osc holds its first edge until the drive rail has settled (see the datasheet). The collector through the train reaches 1.532 V at fast_hot, which the collector_train row holds at 1.6 V.
+- The power-down current at fast_hot is 200.4 nA with data high, within the architecture's budget of 300 nA with the modulation in. ppm_logic's two latch cells take about 44 to 50 nA of it, over their own budget of 40 nA, and the datasheet gives each block's share.
 - The emitter path of the impulse stage (the XQ1 emitters to the vss port, R_E excluded) is 0.058 ohm, which `make layout` prints from the sheet resistance, the vias and the squares drawn. The extraction carries capacitance only, so this resistance is not in the simulated netlist.
 
 ![Pulse at the load from `signoff sim signoff/catapulse.toml pulse --corner tt` at commit 7ae6b28 on 2026-12-23, extracted pulse_core, at 85 C and 1.08 V and at -40 C and 1.32 V](doc/pulse.png)

@@ -180,3 +180,27 @@ The third table is from the final CI run, at commit 0e88dea on 2026-12-23, with 
 | catapulse | osc (fault short_timing_resistor) | 20 | 7.1 | fast_hot | 8.4 | 135.6 |
 | pulse_core | core | 5 | 116.5 | slow_mixed | 124.3 | 584.0 |
 | all | | 440 | | | | 9143.5 |
+
+With the modulation in, the CI run at commit c51649c on 2026-12-23, on a clean clone with an empty HOME, took 58.0 minutes, over the 25 minutes that the architecture allows with the modulation. Its catapulse sign-off ended SIGNOFF FAIL, because the pulse bench's post cut the pulse 3 ns after the rising clk edge while the slowed fire buffer puts its peak later at slow_cold and slow_mixed at -40 C; the next commit cuts it 5 ns after the edge. The spec group took 3,287 s and the faults 115 s. Every pulse run here shared eight cores with eight others, so its time per run is about twice that of a run with a core of its own.
+
+| configuration | bench | runs | CPU s per run at tt | slowest corner | CPU s per run there | total CPU s |
+|---|---|---|---|---|---|---|
+| catapulse | flow | 1 | 1.0 | tt | 1.0 | 1.0 |
+| catapulse | logic | 1 | 0.3 | tt | 0.3 | 0.3 |
+| catapulse | loop | 5 | 1.1 | fast_hot | 1.2 | 4.4 |
+| catapulse | model | 5 | 103.9 | slow_mixed | 140.8 | 624.1 |
+| catapulse | osc | 110 | 11.3 | fast_hot | 13.5 | 1251.5 |
+| catapulse | ppm | 20 | 422.6 | fast_hot | 490.6 | 8241.2 |
+| catapulse | ppm_ramp | 2 | 244.0 | fast_hot | 298.0 | 542.0 |
+| catapulse | pulse | 260 | 24.1 | slow_cold | 24.3 | 5539.6 |
+| catapulse | race | 5 | 180.9 | slow_cold | 192.7 | 871.1 |
+| catapulse | ref | 5 | 52.7 | fast_hot | 79.0 | 317.8 |
+| catapulse | sleep | 5 | 633.2 | tt | 633.2 | 2933.3 |
+| catapulse | tx | 21 | 179.7 | fast_mixed | 202.9 | 3859.6 |
+| catapulse | tx (fault even_edge_chain) | 1 | 110.8 | tt | 110.8 | 110.8 |
+| catapulse | logic (fault ppm_bit_on_rise) | 1 | 0.3 | tt | 0.3 | 0.3 |
+| catapulse | osc (fault short_timing_resistor) | 20 | 9.1 | fast_hot | 12.2 | 191.7 |
+| pulse_core | core | 5 | 110.0 | slow_mixed | 128.4 | 582.4 |
+| all | | 467 | | | | 25071.2 |
+
+The ppm bench runs 14 us with a 0.5 ns step limit at every supply and temperature limit, and it is now the largest cost. The sleep bench's six power-down entries with data high doubled its time. A 2 ns step limit with rshunt halved a tx run and moved no figure by more than 0.05 %, but it stopped one tx case, the ppm bench and the sleep bench at fast_hot with "timestep too small", so it was not taken (doc/failures.md, edge_chain).
