@@ -39,8 +39,7 @@ meas tran second_drive when v(xtx.edge)=$half_level fall=1 td=$fall_time
 * list the power-down entries
 * The source's own 1 ns fall comes first, so pd leaves its low level 1 ns after sleep_at. In
 * the one-shot entries pd starts 1.5 ns after edge falls, once the pulse has begun and while
-* fell and fire are still high (the pulse begins 2.7 ns and fell ends 7.2 ns after clk falls
-* at tt, 1.7 and 5.5 ns at fast_hot).
+* fell and fire are still high (fell ends 5.4 to 9.9 ns after clk falls over the corners).
 * Each entry stops 0.3 us after its pd edge, which covers pdi, the reference's turn-off and
 * the last ring. The fast discharge entry runs last and holds pd for 2.5 us, since idd_na and
 * vcap_mv are read from its plot after the loop. Times pass on as variables, because each
