@@ -6,8 +6,9 @@ XMPA clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the RC and one NOR
 XMNA clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half of XMPA
 
 * delay clk by RC
-* w is about 0.7 RC plus the restoring inverters, 5.7 to 10 ns over the corners. rppd and the
-* MIM spread together by about +-25 %, which keeps w well inside 3 to 20 ns.
+* w is about 0.7 RC plus the restoring inverters. In runs of edge_chain alone at the five
+* corners rose lasts 8.5 to 12.1 ns and fell 5.4 to 9.9 ns, since XMPB and XMNB trip off
+* vdd/2, which keeps both well inside 3 to 20 ns.
 XRW clkb slow vss rppd w=0.5u l=142u b=0 $ 74 kohm, about 260 ohm per square
 XCW slow vss cap_cmim w=9u l=9u $ 122 fF; RC of 9 ns
 XMPB delayed slow vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long, to limit crossbar on the 9 ns ramp
@@ -41,7 +42,7 @@ XMN1 fire_b fire vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
 XMP2 fire_c fire_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrow, so that a small MIM gives the delay at little charge
 XMN2 fire_c fire_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
 XCF fire_c vss cap_cmim w=7.3u l=7.3u $ 80 fF; slows the middle stage, so edge falls 0.15 to 1.4 ns after frame crosses vdd/2 and at most 2.6 ns after clk
-XMP3 edge fire_c vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 $ taper 3; one third of the core's first stage
+XMP3 edge fire_c vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 $ one third of the core's first stage; squares the slow fire_c edge
 XMN3 edge fire_c vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ one third of XMP3 for a mid-rail trip
 
 * buffer clk onto frame
