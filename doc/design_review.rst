@@ -212,3 +212,8 @@ The plan was reviewed before design work by reading and hand calculation against
      - serious
      - Belongs to the drawn macro, not built yet.
      - the macro's configuration when it is drawn
+   * - 41
+     - With pd tied low and a fast supply ramp, vreg charges from 0 V on 3 uA, so at slow_cold the first valid pulse can miss 3 us.
+     - moderate
+     - Documented: hold pd high until vdd settles.
+     - no bench

@@ -1,6 +1,6 @@
 # Catapulse
 
-Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2 for battery-powered condition-monitoring tags. It sends a train of pulses of a few hundred picoseconds at about 1 MHz, centred in the 3.1 to 10.6 GHz band, from a 1.08 to 1.32 V supply, and draws about 15.7 uW at the typical corner, 16.5 pJ a pulse. In power-down it draws 4.7 nA at tt and 119 nA at fast_hot, 85 C, 1.32 V.
+Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2 for battery-powered condition-monitoring tags. It sends a train of pulses of a few hundred picoseconds at about 1 MHz, centred in the 3.1 to 10.6 GHz band, from a 1.08 to 1.32 V supply, and draws 17.49 uW at the typical corner, 18.4 pJ a pulse (tx bench, data low, in the CI run at commit c51649c). In power-down it draws 7.7 nA at tt with data low (shares bench, `signoff sim benches/crossings.toml shares` at commit 82a5dab, whose circuits are those of c51649c) and 200.4 nA at fast_hot, 85 C, 1.32 V with data high (sleep bench in the CI run at commit c51649c).
 
 An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger sets the rate. Each rising clock edge is sharpened by a tapered inverter chain and differentiated by a MIM capacitor into a short positive spike on the base of a degenerated npn13G2 stage of four separate devices. Its collector current rings an external LC tank (coil Q of 10) into the 50 ohm antenna.
 
@@ -64,7 +64,7 @@ The figures below come from the CI run of `bash .ci/run` on a clean clone at com
 | first frame after a supply ramp with the register at 1 sends at its start (own row) | bit 0 | 0 | tt and fast_hot | extracted core | | | met |
 | good frames at full supply after the ramp (own row) | at least 3 | 5 | tt | extracted core | | | met |
 
-The clamp rows read 0 V because the clamp carries no more than 1 uA in any run: since the power-down repair the last inverter's falling edge is slower, so the negative spike stays within what the base node takes. The rows still hold the clamp's vce at 1.6 V if it conducts. The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, gave a mean less three sigma of 112.9 mV in the pulse rerun named above; in the CI run at commit 0e88dea its sigma was 7.3 mV cold and 4.8 mV hot, so the aim of a sigma of 5 mV or less is met when hot and missed when cold. The peak spans 132.6 to 248.4 mV over the corners and limits, against 128.7 to 237.7 mV before, so the GNSS line of the spectrum, which was not rerun, is likely further over its limit. At tt the energy per pulse is 18.4 pJ (17.49 uW at 0.948 MHz in the same run's tx bench, with data low and frame driving 1 pF), against 16.5 pJ before the modulation; the frame pad alone takes about 1.4 uW. Of it, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 56 %. The peak at tt spans 165.7 mV (-40 C, 1.08 V) to 209.9 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners, the spectrum and a time-step check, run outside CI, are in doc/outside_ci.md.
+The clamp rows read 0 V because the clamp carries no more than 1 uA in any run: since the power-down repair the last inverter's falling edge is slower, so the negative spike stays within what the base node takes. The rows still hold the clamp's vce at 1.6 V if it conducts. The mismatch row runs 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed. Its worst case, slow_mixed at -40 C and 1.08 V, gave a mean less three sigma of 112.9 mV in the pulse rerun named above; in the CI run at commit 0e88dea its sigma was 7.3 mV cold and 4.8 mV hot, so the aim of a sigma of 5 mV or less is met when hot and missed when cold. The peak spans 132.6 to 248.4 mV over the corners and limits, against 128.7 to 237.7 mV before, so the GNSS line of the spectrum, which was not rerun, is likely further over its limit. The tx bench runs at 0.948 MHz at tt with data low and frame driving 1 pF. Of the 18.4 pJ a pulse, the bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA (the model bench's block runs at tt, 1.2 V), takes 9.2 pJ, or 50 %, and charging the 1 pF frame pad to 1.2 V once a period takes 1.4 pJ. The peak at tt spans 165.7 mV (-40 C, 1.08 V) to 209.9 mV (85 C, 1.32 V). Everything that is not met or not built is listed in signoff/pending, which `make test` prints. The crossing corners, the spectrum and a time-step check, run outside CI, are in doc/outside_ci.md.
 
 Note these limits of the impulse stage:
 - The npn13G2 model states its range as vbe 0.65 to 0.96 V. At -40 C the impulse stage's vbe peaks above it, at up to 1.028 V on the extracted core, so the figures at -40 C rely on the model outside its stated vbe range. The peak current stays within the stated 24 mA. The ic_peak row reads the current at pulse_core's out port, because the extracted netlist renumbers the four parallel devices; that current also carries the out node's own capacitance, which on the schematic adds 0.4 % to the devices' summed collector current.
@@ -84,7 +84,7 @@ Note these limits of the impulse stage:
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | common ground of all blocks |
-| pd | input | power-down, active high, CMOS level, through a receiver with 0.24 to 0.33 V of hysteresis |
+| pd | input | power-down, active high, CMOS level, through a receiver with 0.24 to 0.33 V of hysteresis. The first valid pulse counts from pd falling, so hold pd high until vdd has settled (see the datasheet, Power-down and enable) |
 | data | input | pulse position, CMOS level. The bit present at the end of a frame's falling-edge one-shot (5 to 12 ns after frame falls) steers the next frame: 0 sends its pulse at the frame's start, 1 half a period later |
 | frame | output | clk buffered for a 1 pF pad, rising at each frame's start. Change data after frame rises |
 | out | output | collector of the impulse stage, to the external tank and antenna |

@@ -1,6 +1,6 @@
 # Catapulse datasheet
 
-Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2. It sends a train of pulses with an envelope width of 150 to 180 ps at about 0.95 MHz into a 50 ohm antenna, with most of each pulse's energy between 3.1 and 10.6 GHz. It runs from a single 1.08 to 1.32 V supply, draws about 15.7 uW at the typical corner (16.5 pJ a pulse) and 4.7 nA in power-down (119 nA at fast_hot, 85 C, 1.32 V), and needs an external LC tank and a DC block on its output.
+Catapulse is an impulse-radio UWB transmitter macro in IHP SG13G2. It sends a train of pulses with an envelope width of 150 to 180 ps at about 0.95 MHz into a 50 ohm antenna, with most of each pulse's energy between 3.1 and 10.6 GHz. It runs from a single 1.08 to 1.32 V supply, draws 17.49 uW at the typical corner (18.4 pJ a pulse, tx bench with data low in the CI run at commit c51649c) and in power-down 7.7 nA at tt with data low (shares bench at commit 82a5dab, whose circuits are those of c51649c) and 200.4 nA at fast_hot, 85 C, 1.32 V with data high (sleep bench in the CI run at commit c51649c), and needs an external LC tank and a DC block on its output.
 
 An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger sets the rate. Every rising clock edge is sharpened by a tapered inverter chain and differentiated by a MIM capacitor into a short positive spike on the base of a degenerated npn13G2. The collector current rings the external tank, which drives the antenna. The last inverter of pulse_core runs from a rail set by two stacked NMOS diodes fed from the reference, so the pulse does not follow the supply, and no node that sets the spike is a current through a resistor. Falling clock edges are clamped and send no pulse.
 
@@ -19,7 +19,7 @@ An RC relaxation oscillator with a resistively fed-back CMOS Schmitt trigger set
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V, shared by every block |
 | vss | ground | common ground of all blocks |
-| pd | input | power-down, active high, CMOS level from vdd, through a receiver with 0.24 to 0.33 V of hysteresis |
+| pd | input | power-down, active high, CMOS level from vdd, through a receiver with 0.24 to 0.33 V of hysteresis. The first valid pulse counts from pd falling, so hold pd high until vdd has settled (see Power-down and enable) |
 | data | input | pulse position, CMOS level. The bit present at the end of a frame's falling-edge one-shot (5 to 12 ns after frame falls) steers the next frame: 0 sends its pulse at the frame's start, 1 half a period later |
 | frame | output | clk buffered for a 1 pF pad, rising at each frame's start |
 | out | output | open collector of the impulse stage, to the external tank and DC block |
@@ -63,7 +63,7 @@ The collector rings around vdd. It first drops by the peak and then rises above 
 
 ## Electrical characteristics
 
-The table in this section is from the CI run at commit 0e88dea, before the modulation went in, and has not been regenerated since. The README gives the worst case of every row from the CI run at commit c51649c with the modulation, and the pulse rows from a rerun on the next commit.
+The table in this section is from the CI run at commit 0e88dea, before the modulation went in, and has not been regenerated since. Its rows of average supply power and of power-down supply current do not hold for the present circuit: the figures in the first paragraph and in Power-down and enable replace them. The README gives the worst case of every row from the CI run at commit c51649c with the modulation, and the pulse rows from a rerun on the next commit.
 
 A row held at the supply and temperature limits gives the spread of the tt corner over those limits as its typical value. The run and netlist column names the bench that made each figure and whether pulse_core in that run was the netlist extracted from its layout (extracted core) or the schematic. ptat_ref, relax_osc and edge_chain are always schematics with estimated wire loads. A row without a limit is printed for information and gates nothing. The table is generated from the sign-off run's report by `python3 -m catapulse.datasheet`, which refuses a run whose inputs differ from the commit that it names.
 
@@ -136,7 +136,7 @@ Every figure below comes from `signoff run signoff/catapulse.toml` at commit 0e8
 
 The first pulse and the later pulses of the train are read from the tx bench's waveform, as the largest load voltage within 3 ns after each rising clk edge. The peak under mismatch is the mean less three sigma of 30 fixed-seed samples at each supply and temperature limit of fast_hot and slow_mixed, and its maximum is the mean plus three sigma. The peak collector current is read at pulse_core's out port, since the extracted netlist renumbers the four parallel XQ1 devices. The extraction carries capacitance only. The emitter path of the impulse stage (the XQ1 emitters to the vss port, R_E excluded) is 0.058 ohm as drawn and is not in the simulated netlist.
 
-At tt the energy per pulse is 16.5 pJ (15.68 uW at 0.948 MHz in the sign-off run of the CI run at commit eb49490). The bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA, takes 9.2 pJ of it, or 56 %. The rest is the charge switched once a period: C_t, the inverters, the spike and the tank.
+At tt the energy per pulse is 18.4 pJ (17.49 uW at 0.948 MHz in the tx bench of the CI run at commit c51649c, with data low and frame driving 1 pF). The bias that runs between pulses, ptat_ref at 1.29 uA and pulse_core's rail and pre-bias at 6.01 uA, takes 9.2 pJ of it, or 50 %, and charging the 1 pF frame pad to 1.2 V once a period takes 1.4 pJ. The rest is the other charge switched once a period: C_t, the inverters of edge_chain and pulse_core, ppm_logic, the spike and the tank.
 
 ## Curves
 
@@ -152,7 +152,7 @@ The rate at tt moves by 3 % over supply and temperature (0.931 to 0.962 MHz). Th
 
 ![Average supply power at tt and 27 C against supply, from `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 7ae6b28 on 2026-12-23, extracted pulse_core](power.png)
 
-The power rises by 40 % from 1.08 to 1.32 V (13.14 to 18.35 uW), because most of it is charge switched once a period (C_t, the inverters and the spike), which grows with the supply.
+The plot shows the circuit before the modulation went in, without edge_chain's one-shots, ppm_logic, pd_receiver and the frame pad, and at 1.2 V the present circuit draws 17.49 uW, as the first paragraph gives. The power rises by about 40 % from 1.08 to 1.32 V, because most of it is charge switched once a period (C_t, the inverters and the spike), which grows with the supply.
 
 ![Pulse train after enable, from the 1.2 V run of `signoff sim signoff/catapulse.toml tx --corner tt --at vdd=1.08,1.2,1.32` at commit 7ae6b28 on 2026-12-23, extracted pulse_core](train.png)
 
@@ -193,7 +193,9 @@ ppm_logic is over its own budget by 4 nA with data low (49.9 nA with data high i
 
 When pd falls, pdi falls once pd crosses the receiver's lower threshold. The reference starts and relax_osc stays held until half a reference unit has emptied an 84 fF MIM, about 0.5 us later, so that the drive rail has settled before the first edge. clr falls 0.15 to 0.47 us after pd, once a mirror from vbn has emptied the receiver's own MIM, which is before the first falling-edge one-shot at every corner. C_t then charges from 0 V, and the first rising clk edge comes after a single charge ramp. The first frame always sends its pulse at its start, since the register is cleared. The first valid pulse (at least 100 mV at the load) appears after pd crosses vdd/2 as the table gives.
 
-At power-up with pd low, clr stays high while the supply ramps and until the reference runs, because the receiver's stopped node rides up with vdd on its MIM. The ppm_ramp bench ramps vdd from 0.2 V to its value in 10 us with pd low and both latches of the register set at 1, and the first frame fires at its start (ramp_first_bit in the table).
+At power-up with pd low, clr stays high while the supply ramps and until the reference runs, because the receiver's stopped node rides up with vdd on its MIM. The ppm_ramp bench ramps vdd from 0.2 V to its value in 10 us with pd low and both latches of the register set at 1, and the first frame fires at its start (ramp_first_bit in the README's results).
+
+The first valid pulse counts from pd falling, so hold pd high until vdd has settled. pulse_core precharges vreg to vdd only while pd is high. With pd tied low and a fast supply ramp, vreg starts from 0 V and only its 3 uA pull-up charges the rail's 4.1 pF, so at slow_cold the first pulse can stay under 100 mV and the first valid pulse can come more than 3 us after vdd has settled. No bench of the project runs this case: ppm_ramp reads where the first frame fires, not the first pulse's size or time.
 
 Power-down entry with a slow edge is not clean in one case. With a 1 us pd edge the receiver trips about 0.45 us after pd crosses 10 % of vdd, and a falling clk edge in that window still sends the frame's own pulse when its bit is 1. That pulse sits at its place in the frame, but the stray_pulses row counts it and is listed as not met.
 
